@@ -1,0 +1,2 @@
+.subckt ea a b
+.ends

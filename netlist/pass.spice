@@ -1,0 +1,2 @@
+.subckt pass a b
+.ends

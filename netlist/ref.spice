@@ -1,0 +1,2 @@
+.subckt ref a b
+.ends

@@ -1,0 +1,2 @@
+.subckt startup a b
+.ends
