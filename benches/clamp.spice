@@ -1,8 +1,8 @@
 limiter clamp against a 10 ua source
 
-* the source charges the storage capacitor from zero, with the limiter as the only load
+* the storage capacitor starts at the corner's supply and the source charges it, with the limiter as the only load
 iclamp 0 store pwl(0 0 1u 10u)
-cstore store 0 1n
+cstore store 0 1n ic={vdd}
 vsense store vin 0
 xlim vin 0 limiter
 
@@ -10,11 +10,17 @@ xlim vin 0 limiter
 
 .control
 set num_threads=1
-tran 5u 10m
+tran 5u 10m uic
+
+let vin_max_v = -1
+let ilimiter = -1
 meas tran vin_max_v max v(vin)
-meas tran vin_end_v find v(vin) at=10m
 meas tran ilimiter avg i(vsense) from=9m to=10m
-let i_limiter_ua = ilimiter*1e6
-echo "i_limiter_ua = $&i_limiter_ua"
+if (vin_max_v > 0) & (ilimiter > 0)
+  let i_limiter_ua = ilimiter * 1e6
+  echo "vin_max_v = $&vin_max_v"
+  echo "i_limiter_ua = $&i_limiter_ua"
+end
 .endc
+
 .end

@@ -1,0 +1,33 @@
+output over the input range, from a slow transient after start-up
+.include ../netlist/core.spice
+.include ../netlist/regulator.spice
+.include parts.spice
+.param iload=0
+
+* start at 1.5 V, then sweep to 3.0 V and back over 8 ms
+vsrc src 0 pwl(0 0 10u 1.5 2m 1.5 6m 3.0 7m 3.0 11m 1.5 12m 1.5)
+xrect src vin 0 rectifier rs=10 cstore=1n
+xdut vin vout 0 regulator
+vctl ctl 0 {iload * 1e6}
+xload vout ctl 0 tagload
+
+.save v(vout) v(vin)
+
+.control
+set num_threads=1
+tran 1u 12m 0 20u
+
+let vout_min_v = -1
+let vout_max_v = -1
+let vin_max_v = -1
+meas tran vout_min_v min v(vout) from=1.5m to=12m
+meas tran vout_max_v max v(vout) from=1.5m to=12m
+meas tran vin_max_v max v(vin) from=1.5m to=12m
+if (vout_min_v > 0) & (vout_max_v > 0)
+  echo "vout_min_v = $&vout_min_v"
+  echo "vout_max_v = $&vout_max_v"
+  echo "vin_max_v = $&vin_max_v"
+end
+.endc
+
+.end
