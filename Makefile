@@ -1,0 +1,23 @@
+CONFIG := signoff/regulator.toml
+
+.PHONY: all typical test compensation clean
+
+all: typical
+
+# the regulator's benches at typical, with the table of results
+BENCHES := dc startup ramp psrr loop iq limleak clamp life tc divider
+
+typical:
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+test:
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+# linear small-signal record of the compensation choice, no kit needed
+compensation:
+	mkdir -p build/compensation
+	cd build/compensation && ngspice -b ../../benches/compensation.spice | grep scheme
+
+clean:
+	rm -rf build
