@@ -4,8 +4,8 @@ output over the input range, from a slow transient after start-up
 .include parts.spice
 .param iload=0
 
-* start at 1.5 V, then sweep to 3.0 V and back over 8 ms
-vsrc src 0 pwl(0 0 10u 1.5 2m 1.5 6m 3.0 7m 3.0 11m 1.5 12m 1.5)
+* start at the corner supply, then sweep down to 1.5 V, up to 3.0 V and back
+vsrc src 0 pwl(0 0 10u {vdd} 2m {vdd} 3m 1.5 4m 1.5 8m 3.0 9m 3.0 11m {vdd} 12m {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
 xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}

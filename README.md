@@ -16,13 +16,13 @@ A nanopower series regulator for the power-management front end of a passive UHF
 
 ## Results
 
-No figure of the whole regulator exists yet, because the reference block (`netlist/ref.spice`) is still an empty placeholder and every bench of the whole circuit needs it. The table holds what was run on the schematic, block by block, at typical (`signoff sim signoff/regulator.toml BENCH --corner tt`) and from the linear compensation deck (`make compensation`), which is a model of the loop and not the circuit.
+No figure of the whole regulator exists yet, because the reference block (`netlist/ref.spice`) is still an empty placeholder and every bench of the whole circuit needs it. The table holds what was run on the schematic, block by block (`signoff sim signoff/regulator.toml BENCH --corner tt`) and from the linear compensation deck (`make compensation`), which is a model of the loop and not the circuit.
 
 | figure | value | source |
 |---|---|---|
 | divider ratio error from power-up | 0.006% (0.23% slow, 0.002% fast) | schematic, divider bench |
 | limiter current at 2.2 V | 0.21 nA (0.014 nA slow, 2.9 nA fast) | schematic, limleak bench |
-| limiter clamp at 10 uA | 2.82 V (2.84 V slow, 2.64 V fast) | schematic, clamp bench |
+| limiter clamp at 10 uA, from the corner's supply | 2.74 V (2.79 V slow; 3.00 V fast, where the start at 3.0 V is the highest point) | schematic, clamp bench in signoff run |
 | phase margin, 0 and 8 uA | 67 degrees or more over tt, slow and fast | linear compensation deck |
 | PSRR minimum at 8 uA | 19.5 dB or more | linear compensation deck |
 | Cout | 34.7 pF, 23,100 um2 | schematic |
