@@ -4,11 +4,7 @@
 xcen en vin cap_cmim w=25.8u l=25.8u
 xmlk en vin vin vin sg13_hv_pmos w=0.3u l=1u
 
-* release, the reference's own current copy pulls en low
-xmis isense isense gnd gnd sg13_hv_nmos w=1u l=10u
-xms2 en isense gnd gnd sg13_hv_nmos w=4u l=10u
-
-* bias from vin while en is high, long weak pmos of 0.15u/100u
+* bias from vin while en is high
 xmb1 nb1 gnd vin vin sg13_hv_pmos w=0.15u l=10u
 xmb2 nb2 gnd nb1 vin sg13_hv_pmos w=0.15u l=10u
 xmb3 nb3 gnd nb2 vin sg13_hv_pmos w=0.15u l=10u
@@ -17,14 +13,26 @@ xmb5 nb5 gnd nb4 vin sg13_hv_pmos w=0.15u l=10u
 xmsw nbs en nb5 gnd sg13_hv_nmos w=1u l=1u
 xmbd nbs nbs gnd gnd sg13_hv_nmos w=4u l=2u
 
-* gate pull-down, a twentieth of the bias, below the ea's 25 nA of pull-up so the loop wins once biased
-xms1 gate nbs gnd gnd sg13_hv_nmos w=0.2u l=2u
+* release
+* en falls only when the reference sources isense and vout is above two gate-source drops,
+* because a release near 0.5 V let the reference fall back to its zero state
+xmis isense isense gnd gnd sg13_hv_nmos w=1u l=10u
+xmv en vout ed gnd sg13_hv_nmos w=80u l=1u ng=8
+xmvd ed ed ev gnd sg13_hv_nmos w=80u l=1u ng=8
+xms2 ev isense gnd gnd sg13_hv_nmos w=4u l=2u
 
-* kick, pulls the reference's mirror gates low until release
-xmk kick en gnd gnd sg13_hv_nmos w=1u l=1u
+* gate pull-down
+* weaker than the error amplifier's pull-up, so the amplifier holds the rail once biased
+xms1 gate nbs gnd gnd sg13_hv_nmos w=0.3u l=2u
+
+* kick
+* limited to about the reference's own current, so the amplifier regulates near vref while kicked
+xmk kick en kx gnd sg13_hv_nmos w=1u l=1u
+xmkl kx nbs gnd gnd sg13_hv_nmos w=2u l=2u
 
 * estimated wire loads
 cw1 en gnd 5f
 cw2 nbs gnd 5f
+cw3 ev gnd 2f
 
 .ends
