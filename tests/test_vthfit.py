@@ -2,8 +2,7 @@ import importlib.util
 import io
 import json
 import math
-import sys
-from contextlib import redirect_stderr, redirect_stdout
+from contextlib import contextmanager, redirect_stderr, redirect_stdout
 from pathlib import Path
 from unittest import mock
 
@@ -23,14 +22,17 @@ def load_script():
 
 
 VTHFIT = load_script()
-KELVIN = np.array(VTHFIT.TEMPERATURES_C, dtype=float) + VTHFIT.KELVIN
-DEVICE = VTHFIT.Device("sg13_hv_nmos", 0.6, (1.0, 5.0), "sg13g2_moshv_parm.lib",
-                       "sg13g2_hv_nmos_psp")
-EXPONENT = 1.7
+KELVIN = np.array(VTHFIT.TEMPERATURES_C, dtype=float) + 273.15
 
-
-def thermal(kelvin):
-    return VTHFIT.BOLTZMANN * kelvin / VTHFIT.CHARGE
+# a charge-based EKV device with Vth = 0.9 V - 0.9 mV/K T + 0.2 VSB, n = 1.3 and
+# I_spec per square of 400 nA (L = 1 um) and 200 nA (L = 4 um) at 300.15 K, rising as T^0.5
+LENGTHS = (1.0, 4.0)
+VSB = (0.0, 0.4)
+ICS = (0.01, 0.1, 1.0)
+ISPEC = {1.0: 400e-9, 4.0: 200e-9}
+SLOPE_FACTOR = 1.3
+LEAKAGE = 5e-16
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 
 def gate_grid():
@@ -38,35 +40,46 @@ def gate_grid():
     return VTHFIT.SWEEP_START + np.arange(count) * VTHFIT.SWEEP_STEP
 
 
+def charge(pinch):
+    """q with 2 q + ln q = pinch, by bisection on ln q."""
+    low = np.full_like(pinch, -300.0)
+    high = np.full_like(pinch, 10.0)
+    for _ in range(200):
+        middle = (low + high) / 2
+        above = 2 * np.exp(middle) + middle > pinch
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return np.exp((low + high) / 2)
+
+
+def ekv_current(gate, kelvin, length, vsb):
+    thermal = BOLTZMANN_OVER_CHARGE * kelvin
+    threshold = 0.9 - 0.9e-3 * kelvin + 0.2 * vsb
+    q = charge((gate - threshold) / (SLOPE_FACTOR * thermal))
+    ispec = ISPEC[length] / length * (kelvin / 300.15) ** 0.5
+    return ispec * (q * q + q) + LEAKAGE
+
+
 def write_sweep(path, gate, currents):
-    names = ["v-sweep", *[f"id{index}" for index in range(1, len(currents) + 1)]]
+    names = ["v-sweep", *[f"is{index}" for index in range(1, len(currents) + 1)]]
     lines = [" " + " ".join(f"{name:<16}" for name in names)]
     for row in zip(gate, *currents):
-        lines.append(" ".join(f"{value: .8e}" for value in row))
+        lines.append(" ".join(f"{value: .10e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
 
 
-def subthreshold(gate, vth, slope, scale):
-    # I = scale exp((VGS - Vth) / (n VT)), the subthreshold form the fit inverts
-    return scale * np.exp((gate - vth) / slope)
+@contextmanager
+def small_grid():
+    with mock.patch.object(VTHFIT, "LENGTHS_UM", LENGTHS), mock.patch.object(VTHFIT, "VSB_V", VSB), \
+            mock.patch.object(VTHFIT, "IC_VALUES", ICS):
+        yield
 
 
-def write_device(directory, vth0, kappa, factor, offset=0.0):
-    """Sweeps at every temperature whose VGS at the Ueno current is vth0 - b T.
-
-    Vth(T) = vth0 - kappa T and I = ueno current * exp((VGS - Vth)/(n VT)) / factor,
-    so VGS at the Ueno current is Vth + n VT ln(factor): the slope is
-    b = kappa - n (k_B/q) ln(factor) and the intercept is vth0.
-    """
+def write_device(directory):
     gate = gate_grid()
     for celsius, kelvin in zip(VTHFIT.TEMPERATURES_C, KELVIN):
-        currents = []
-        for index, length in enumerate(DEVICE.lengths_um):
-            slope = (1.3 + 0.05 * index) * thermal(kelvin)
-            target = VTHFIT.ueno_current(VTHFIT.WIDTH_UM / length, kelvin, EXPONENT)
-            vth = vth0 + offset * index - kappa * kelvin
-            currents.append(subthreshold(gate, vth, slope, target / factor))
-        write_sweep(directory / f"{VTHFIT.deck_name(DEVICE, celsius)}.txt", gate, currents)
+        currents = [ekv_current(gate, kelvin, length, vsb) for vsb in VSB for length in LENGTHS]
+        write_sweep(directory / f"{VTHFIT.deck_name(celsius)}.txt", gate, currents)
 
 
 def run_main(*argv):
@@ -76,13 +89,22 @@ def run_main(*argv):
     return code, stdout.getvalue(), stderr.getvalue()
 
 
+@pytest.fixture(scope="module")
+def synthetic(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("sweeps")
+    with small_grid():
+        write_device(directory)
+        lengths, fits = VTHFIT.characterise(directory)
+    return directory, lengths, {(fit["l_um"], fit["vsb_v"], fit["ic"]): fit for fit in fits}
+
+
 # the line fit
 
 def test_fit_line_recovers_intercept_and_slope():
     rng = np.random.default_rng(1)
     vgs = 0.80 - 1.3e-3 * KELVIN + rng.normal(0, 50e-6, len(KELVIN))
     fit = VTHFIT.fit_line(KELVIN, vgs)
-    assert fit["vth0_v"] == pytest.approx(0.80, abs=2e-3)
+    assert fit["v0_v"] == pytest.approx(0.80, abs=2e-3)
     assert fit["b_v_per_k"] == pytest.approx(1.3e-3, rel=0.02)
     assert 0 < fit["resid_rms_mv"] < 0.2
 
@@ -90,7 +112,7 @@ def test_fit_line_recovers_intercept_and_slope():
 def test_fit_line_sign_of_rising_slope():
     fit = VTHFIT.fit_line(KELVIN, 0.2 + 0.5e-3 * KELVIN)
     assert fit["b_v_per_k"] == pytest.approx(-0.5e-3, rel=1e-9)
-    assert fit["vth0_v"] == pytest.approx(0.2, abs=1e-9)
+    assert fit["v0_v"] == pytest.approx(0.2, abs=1e-9)
     assert fit["resid_max_mv"] == pytest.approx(0, abs=1e-9)
 
 
@@ -104,67 +126,105 @@ def test_fit_line_fails_on_bad_input(kelvin, vgs):
         VTHFIT.fit_line(kelvin, vgs)
 
 
-# gate voltage at a current
+def test_fit_power():
+    # 100 nA (T / 300.15 K)^1.5 at 273.15 K and 343.15 K
+    scale, alpha, misfit = VTHFIT.fit_power([273.15, 300.15, 343.15], [86.8149e-9, 100e-9, 122.2414e-9])
+    assert scale == pytest.approx(100e-9, rel=1e-4)
+    assert alpha == pytest.approx(1.5, abs=1e-3)
+    assert misfit < 1e-4
+
+
+# gate voltage and I_spec from one sweep
 
 def test_gate_at_interpolates_in_log_current():
     gate = gate_grid()
-    slope = 1.35 * thermal(300.0)
-    current = subthreshold(gate, 0.4, slope, 1e-7)
-    vgs, n = VTHFIT.gate_at(gate, current, 1e-8, 300.0, "test")
-    assert vgs == pytest.approx(0.4 + slope * math.log(0.1), abs=1e-6)
-    assert n == pytest.approx(1.35, rel=1e-6)
+    # 1 uA exp((VGS - 0.4 V) / 35 mV) above a leakage that is taken off
+    current = 1e-6 * np.exp((gate - 0.4) / 0.035) + 1e-15
+    assert VTHFIT.gate_at(gate, current, 1e-8, "test") == pytest.approx(0.23882, abs=1e-5)
+
+
+def test_gate_at_fails_near_the_leakage():
+    gate = gate_grid()
+    current = 1e-6 * np.exp((gate - 0.4) / 0.035) + 1e-12
+    with pytest.raises(VTHFIT.FitError, match="within 100x of the leakage"):
+        VTHFIT.gate_at(gate, current, 5e-11, "test")
 
 
 def test_gate_at_fails_when_the_current_is_never_reached():
     gate = gate_grid()
-    current = subthreshold(gate, 0.4, 0.035, 1e-12)
+    # 60 nA at the top of the sweep
+    current = 1e-12 * np.exp((gate - 0.4) / 0.1) + 1e-18
     with pytest.raises(VTHFIT.FitError, match="0 times"):
-        VTHFIT.gate_at(gate, current, 1.0, 300.0, "test")
+        VTHFIT.gate_at(gate, current, 1e-6, "test")
 
 
-# the whole fit from ngspice output
-
-def test_fit_device_on_synthetic_sweeps(tmp_path):
-    write_device(tmp_path, vth0=0.82, kappa=1.6e-3, factor=1e3, offset=0.05)
-    with mock.patch.object(VTHFIT, "mobility_exponent", return_value=EXPONENT):
-        rows = VTHFIT.fit_device(tmp_path, DEVICE)
-    assert [row["l_um"] for row in rows] == [1.0, 5.0]
-    for index, row in enumerate(rows):
-        n = 1.3 + 0.05 * index
-        fit = row["ueno"]
-        slope = 1.6e-3 - n * VTHFIT.BOLTZMANN / VTHFIT.CHARGE * math.log(1e3)
-        assert fit["vth0_v"] == pytest.approx(0.82 + 0.05 * index, abs=1e-4)
-        assert fit["b_v_per_k"] == pytest.approx(slope, rel=1e-3)
-        assert fit["n"] == pytest.approx(n, rel=1e-4)
-        assert fit["resid_max_mv"] < 0.01
-        # the constant current differs from the Ueno current by (T/T0)^(2 - m),
-        # which bends VGS(T) and moves its intercept
-        assert row["constant_current"]["vth0_v"] != pytest.approx(fit["vth0_v"], abs=1e-3)
+def test_specific_current_of_an_ekv_device():
+    gate = gate_grid()
+    current = ekv_current(gate, 300.15, 1.0, 0.0)
+    ispec, slope_factor = VTHFIT.specific_current(gate, current, 300.15, "test")
+    assert ispec == pytest.approx(400e-9, rel=5e-3)
+    assert slope_factor == pytest.approx(1.3, rel=2e-3)
 
 
-def test_main_writes_the_table_and_the_command(tmp_path):
-    write_device(tmp_path, vth0=0.82, kappa=1.6e-3, factor=1e3)
+def test_specific_current_fails_without_a_fall():
+    gate = gate_grid()
+    current = 1e-6 * np.exp((gate - 2.0) / 0.035) + 1e-21
+    with pytest.raises(VTHFIT.FitError, match="does not fall to IC = 1"):
+        VTHFIT.specific_current(gate, current, 300.15, "test")
+
+
+# the whole characterisation
+
+def test_ispec_per_square_and_its_temperature_law(synthetic):
+    _, lengths, _ = synthetic
+    assert [entry["l_um"] for entry in lengths] == [1.0, 4.0]
+    assert [entry["ispec_na_per_square"] for entry in lengths] == pytest.approx([400, 200], rel=5e-3)
+    assert [entry["ispec_exponent"] for entry in lengths] == pytest.approx([0.5, 0.5], abs=0.02)
+    assert lengths[0]["n"] == pytest.approx([1.3] * 8, rel=2e-3)
+
+
+# b = 0.9 mV/K - n (k/q) (2 q + ln q) with q = sqrt(0.25 + IC) - 0.5
+@pytest.mark.parametrize("ic, b", [(0.01, 1.41478e-3), (0.1, 1.14724e-3), (1.0, 0.81544e-3)])
+@pytest.mark.parametrize("length", LENGTHS)
+def test_v0_and_b_at_constant_ic(synthetic, length, ic, b):
+    _, _, fits = synthetic
+    fit = fits[(length, 0.0, ic)]
+    assert fit["v0_v"] == pytest.approx(0.9, abs=1e-3)
+    assert fit["b_v_per_k"] == pytest.approx(b, rel=0.01)
+    assert fit["resid_max_mv"] < 0.1
+    assert len(fit["vgs_v"]) == 8
+
+
+def test_body_effect_moves_v0(synthetic):
+    _, _, fits = synthetic
+    # 0.2 V of threshold for every volt of VSB: 0.98 V at 0.4 V
+    assert fits[(1.0, 0.4, 0.1)]["v0_v"] == pytest.approx(0.98, abs=1e-3)
+    assert fits[(1.0, 0.4, 0.1)]["b_v_per_k"] == pytest.approx(1.14724e-3, rel=0.01)
+
+
+def test_main_writes_the_table_without_machine_paths(tmp_path, synthetic):
+    directory, _, _ = synthetic
     out = tmp_path / "fit.json"
-    devices = {DEVICE.name: DEVICE}
-    with mock.patch.object(VTHFIT, "run_all"), mock.patch.dict(VTHFIT.DEVICES, devices, clear=True), \
-            mock.patch.object(VTHFIT, "mobility_exponent", return_value=EXPONENT):
-        code, stdout, stderr = run_main("--run-dir", str(tmp_path), "--out", str(out),
-                                        "--devices", DEVICE.name)
+    with small_grid(), \
+            mock.patch.object(VTHFIT, "kit_directory", return_value=tmp_path), \
+            mock.patch.object(VTHFIT, "run_all"):
+        code, stdout, stderr = run_main("--run-dir", str(directory), "--out", str(out))
     assert code == 0, stderr
-    table = json.loads(out.read_text())
-    assert table["generated_by"] == (f"python3 scripts/vthfit.py --run-dir {tmp_path} "
-                                     f"--out {out} --devices {DEVICE.name}")
-    assert table["used"] == "ueno"
-    assert len(table["rows"]) == 2
-    assert table["rows"][0]["ueno"]["vth0_v"] == pytest.approx(0.82, abs=1e-4)
-    assert "used = ueno" in stdout
+    text = out.read_text()
+    table = json.loads(text)
+    assert table["generated_by"] == "python3 scripts/vthfit.py"
+    assert table["kit"] == "ihp-sg13g2"
+    assert str(tmp_path) not in text and str(directory) not in text
+    assert len(table["fits"]) == 2 * 2 * 3
+    assert "Ispec/(nA/sq)" in stdout
 
 
 def test_main_fails_on_garbled_output(tmp_path):
     out = tmp_path / "fit.json"
-    with mock.patch.object(VTHFIT, "run_all"):
-        code, stdout, stderr = run_main("--run-dir", str(CASES / "vthfit_garbled"),
-                                        "--out", str(out), "--devices", "sg13_hv_nmos")
+    with mock.patch.object(VTHFIT, "LENGTHS_UM", (1.0, 2.0)), mock.patch.object(VTHFIT, "VSB_V", (0.0,)), \
+            mock.patch.object(VTHFIT, "kit_directory", return_value=tmp_path), \
+            mock.patch.object(VTHFIT, "run_all"):
+        code, stdout, stderr = run_main("--run-dir", str(CASES / "vthfit_garbled"), "--out", str(out))
     assert code == 2
     assert "sg13_hv_nmos_t0.txt:5: not a row of numbers" in stderr
     assert stdout == ""
@@ -173,7 +233,8 @@ def test_main_fails_on_garbled_output(tmp_path):
 
 def test_main_fails_on_missing_output(tmp_path):
     out = tmp_path / "fit.json"
-    with mock.patch.object(VTHFIT, "run_all"):
+    with mock.patch.object(VTHFIT, "kit_directory", return_value=tmp_path), \
+            mock.patch.object(VTHFIT, "run_all"):
         code, stdout, stderr = run_main("--run-dir", str(tmp_path), "--out", str(out))
     assert code == 2
     assert "file not found" in stderr
@@ -181,33 +242,61 @@ def test_main_fails_on_missing_output(tmp_path):
 
 
 def test_fails_on_truncated_sweep(tmp_path):
-    write_device(tmp_path, vth0=0.82, kappa=1.6e-3, factor=1e3)
-    path = tmp_path / f"{VTHFIT.deck_name(DEVICE, 30)}.txt"
-    path.write_text("\n".join(path.read_text().splitlines()[:-100]) + "\n")
-    with mock.patch.object(VTHFIT, "mobility_exponent", return_value=EXPONENT), \
-            pytest.raises(VTHFIT.FitError, match="sweep points"):
-        VTHFIT.fit_device(tmp_path, DEVICE)
+    gate = gate_grid()[:-100]
+    write_sweep(tmp_path / "sweep.txt", gate, [np.exp(gate)])
+    with pytest.raises(VTHFIT.FitError, match="1801 sweep points, expected 1901"):
+        VTHFIT.read_sweep(tmp_path / "sweep.txt", 1)
 
 
 def test_fails_on_wrong_header(tmp_path):
-    write_device(tmp_path, vth0=0.82, kappa=1.6e-3, factor=1e3)
-    path = tmp_path / f"{VTHFIT.deck_name(DEVICE, 0)}.txt"
-    path.write_text(path.read_text().replace("id2", "i(vd2)", 1))
-    with mock.patch.object(VTHFIT, "mobility_exponent", return_value=EXPONENT), \
-            pytest.raises(VTHFIT.FitError, match="header"):
-        VTHFIT.fit_device(tmp_path, DEVICE)
+    gate = gate_grid()
+    write_sweep(tmp_path / "sweep.txt", gate, [np.exp(gate), np.exp(gate)])
+    path = tmp_path / "sweep.txt"
+    path.write_text(path.read_text().replace("is2", "i(vs2)", 1))
+    with pytest.raises(VTHFIT.FitError, match="header"):
+        VTHFIT.read_sweep(path, 2)
+
+
+# the kit
+
+def test_kit_from_pdk_root(tmp_path, monkeypatch):
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (kit / "models").mkdir(parents=True)
+    (kit / "models" / "cornerMOShv.lib").write_text("* corners\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert VTHFIT.kit_directory() == kit
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, stdout, stderr = run_main("--out", str(tmp_path / "fit.json"))
+    assert code == 2
+    assert stderr == "vthfit.py: PDK_ROOT is not set\n"
+
+
+def test_wrong_kit_name_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with mock.patch.object(VTHFIT, "KIT_NAME", "nokit"):
+        code, stdout, stderr = run_main("--out", str(tmp_path / "fit.json"))
+    assert code == 2
+    assert stderr == f"vthfit.py: nokit not found under PDK_ROOT={tmp_path}\n"
 
 
 # decks and runs
 
-def test_deck_sets_one_thread_models_and_temperature(tmp_path):
-    name = VTHFIT.write_deck(tmp_path, DEVICE, 40)
+def test_deck_sets_one_thread_models_temperature_and_bulks(tmp_path):
+    with small_grid():
+        name = VTHFIT.write_deck(tmp_path, tmp_path, 40)
     lines = (tmp_path / f"{name}.sp").read_text().splitlines()
-    assert lines[1:4] == VTHFIT.HEADER
+    assert lines[1] == f".lib {tmp_path}/models/cornerMOShv.lib mos_tt"
     assert "set num_threads=1" in lines
+    assert ".option seed=1 method=gear reltol=1e-4" in lines
     assert ".temp 40" in lines
-    assert "xm2 d2 g 0 0 sg13_hv_nmos w=10.0u l=5.0u ng=1" in lines
-    assert any(line.startswith("pre_osdi ") and line.endswith("psp103.osdi") for line in lines)
+    assert "vb2 b2 0 -0.4" in lines
+    # columns run over the lengths first, then the source-bulk voltages
+    assert "xm3 d g s3 b2 sg13_hv_nmos w=1.0u l=1.0u ng=1" in lines
+    assert "xm2 d g s2 b1 sg13_hv_nmos w=1.0u l=4.0u ng=1" in lines
+    assert f"pre_osdi {tmp_path}/osdi/psp103.osdi" in lines
 
 
 @pytest.mark.parametrize("code, log", [(1, "fine\n"), (0, "Error on line 3\n")],
@@ -219,9 +308,4 @@ def test_run_all_fails_on_ngspice_error(tmp_path, code, log):
 
     with mock.patch.object(VTHFIT, "run_deck", side_effect=fake), \
             pytest.raises(VTHFIT.FitError):
-        VTHFIT.run_all(tmp_path, [DEVICE])
-
-
-def test_mobility_exponent_from_kit():
-    assert VTHFIT.mobility_exponent(VTHFIT.DEVICES["sg13_hv_nmos"]) == pytest.approx(1.6942)
-    assert VTHFIT.mobility_exponent(VTHFIT.DEVICES["sg13_lv_nmos"]) == pytest.approx(2.4165)
+        VTHFIT.run_all(tmp_path, tmp_path)
