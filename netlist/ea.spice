@@ -19,9 +19,7 @@ xm2c out ncas casc gnd sg13_hv_nmos w=10u l=2u
 xmp1 dm dm vin vin sg13_hv_pmos w=2u l=10u
 xmp2 out dm vin vin sg13_hv_pmos w=2u l=10u
 
-* current buffer for the compensation capacitor
-* the output cascode carries four extra half-tail shares, sunk at casc and sourced into out,
-* so its source conductance is five times the pair's and the loop's plateau above the zero stays near -17 dB
+* current buffer for the compensation capacitor, four extra half-tail shares through the output cascode
 xmn casc ibias gnd gnd sg13_hv_nmos w=2u l=10u
 xmnp np ibias gnd gnd sg13_hv_nmos w=2u l=10u
 xmpd np np vin vin sg13_hv_pmos w=2u l=10u
