@@ -1,6 +1,41 @@
 Design
 ======
 
+Reference
+---------
+
+The reference puts out the NMOS threshold voltage extrapolated to 0 K, after Ueno, Hirose, Asai and Amemiya ("A 300 nW, 15 ppm/C, 20 ppm/V CMOS voltage reference circuit consisting of subthreshold MOSFETs", IEEE JSSC, 2009, Sections II and III). It runs from vout, so its whole current is the rail's minimum load. A self-biased current source (an 8:1 pair over a triode MOS resistor whose gate is on vref) sets 15 nA a branch in a PMOS mirror whose gate line is the kick port. Five branches feed a stack of sg13_hv NMOS of L = 2 um:
+
+    vref = VGS(xma) - VGS(xmb) + VGS(xmc) - VGS(xmd) + VGS(xme)
+
+The added devices (xma, xmc, xme) are single 1.1u/2u units at an inversion coefficient near 0.1. Each subtracted device (xmb, xmd) is 17 units at a third of the current, so each pair has a width ratio of 17 and a current ratio of 3 (K = 51), and no ratio in the reference exceeds 30. The pairs add the PTAT voltage that cancels the fall of the added gate-source voltages. The stack sits on the common substrate, and xmb with xmc and xmd with xme share their sources, so most of the body effect cancels within each pair. Cascodes with their gates on vref hold the subtracted devices' drains near 0.35 V against the rail. The copies ibias (20 nA into the amplifier's bias diode) and isense (5 nA into the start-up's hv NMOS diode) are PMOS fingers of the same mirror.
+
+``scripts/sizing.py`` predicts the stack from the kit's fit (``scripts/vthfit.json``, made by ``scripts/vthfit.py``) at each device's own inversion level. For these sizes it predicts 0.7959 V with every bulk at its source and 0.8088 V on the common substrate, where zero drift would ask for a second pair of K = 84. The transistor stack on the common substrate reaches near-zero drift with both pairs at K = 51 and 0.7996 V, because the bias current rises about as T^1.9 (total reference current 87.6, 106.8 and 135.7 nA at 0, 27 and 70 C, tt), faster than the T^1.2 of I_spec at this length. The pair ratio was set on the reference bench by sweeping both pairs from 10 to 30 at tt, and 17 was the ratio at which the box drift was least with vref nearest 0.80 V.
+
+Figures from the reference bench (schematic, ``signoff sim signoff/regulator.toml ref --corner C``), with vdd = 1.2 V from zero:
+
+=====================================  ============  ============  ============
+figure                                 tt            slow          fast
+=====================================  ============  ============  ============
+vref (V)                               0.7996        0.8422        0.7531
+vref at 0 C (V)                        0.7975        0.8422        0.7506
+vref at 70 C (V)                       0.7992        0.8433        0.7531
+drift, box over 0 to 70 C (ppm/C)      41            33            51
+current from vdd (nA)                  106.8         84.4          141.6
+ibias (nA)                             19.6          15.5          25.9
+isense (nA)                            4.9           3.9           6.5
+vref over vdd 1.056 to 1.344 V (mV)    0.72          0.74          0.72
+=====================================  ============  ============  ============
+
+vref moves by 5.3% at the slow corner and 5.8% at the fast one, the kit's own spread of the threshold voltage, and this is the largest term of the output's accuracy over corners. The reference does not start by itself from zero (vref stays near 19 mV without the kick), so the start-up must kick it.
+
+Start-up
+--------
+
+An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a weak mirror (xms1) and pulls the reference's kick line low through a current-limited mirror (xmkl). The gate pull-down is weaker than the amplifier's pull-up, so the amplifier holds the rail once it is biased. The kick is limited to about the reference's own current, so while kicked the reference puts out close to its working vref and the amplifier already regulates near 1.2 V, which bounds the overshoot.
+
+The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
+
 Loop
 ----
 
@@ -24,7 +59,3 @@ the same, gate damped by 2 Mohm and 2 pF to vin  67 to 96   25 dB        19.5 dB
 
 Miller compensation ties the gate to vout and leaves about 0 dB of rejection, as expected. Cc into the cascode's source keeps the gate referred to vin, but the cascode's source conductance in series with Cc, the gate capacitance and the load capacitance form a pair of poles whose damping falls with the pass device's gm. Two changes fix it. The output cascode carries four extra half-tail shares (sunk at casc, sourced into out), so its source conductance is five times the pair's and the loop gain above the zero at gm_c/Cc stays near -17 dB. A 2 Mohm rhigh resistor in series with 2 pF from the gate to vin damps the pair of poles at 8 uA and keeps the gate tied to vin at high frequency. The deck estimates a phase margin of 67 degrees or more, a gain margin of 25 dB or more and 19.5 dB of PSRR at 8 uA, 65 dB or more at 100 Hz. A load-tracking tail (a 1% copy of the pass current into the amplifier's bias) raised the loop's bandwidth at 8 uA, but it biased the amplifier from the pass current while the reference was still off and stalled the start-up, so it was removed (see the failure notes).
 
-Start-up
---------
-
-An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a weak bias from vin (0.15u/100u PMOS) pulls the pass gate down with about 12 nA, less than the amplifier's 25 nA of pull-up, and an NMOS pulls the reference's kick line low. The reference's isense copy, sourced from vout into an hv NMOS diode, pulls the enable low and releases both. Every start-up device is sg13_hv and no lv device connects to it.

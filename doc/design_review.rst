@@ -1,27 +1,109 @@
 Design review
 =============
 
-Findings on the plan, with the test, row or run that covers each. Where a bench exists but cannot yet run because the reference block is not built, the row stands in ``signoff/pending``.
+Findings on the plan and on the later changes to the reference and the start-up, with the test, row or run that covers each. A row that is not met yet stands in ``signoff/pending``.
 
-=====  ============================  =====================================================  ==============================================================  ==================================================
-id     severity                      failing case                                           fix                                                             covered by
-=====  ============================  =====================================================  ==============================================================  ==================================================
-R1     blocks psrr_wide              Miller Cc from gate to vout gives about 0 dB of         Cc into the ea's output cascode, gate damped to vin, chosen     psrr bench (25 points a decade, frequency of the
-                                     rejection between crossover and gm_pass/C_L            on the linear deck (19.5 dB estimated at 8 uA)                   minimum printed), reduce.py notch test, compensation
-                                                                                                                                                             deck
-R2     blocks vout rows, pm          the diode stack alone sets fb from its capacitances    matched cap_cmim divider tuned for fb's strays, minimum load     divider_ratio row (met at tt, slow, fast)
-                                                                                            from the reference
-R3     blocks psrr_band              the pair's tail starves at slow with a low vref        vref near 0.80 V, hv pair 10u/5u                                 dc rows, an ea block bench is not built yet
-R4     overstresses the reference    the rail follows a fast input ramp                     gate referred to vin, start-up pull-down below the ea's pull-up  startup_peak row, ramp bench
-R5     blocks function rows          load-step droop with a slow ea                         Cc current buffer pulls the gate on a droop                      life bench, reduce.py droop tests
-R6     blocks psrr_band              fu too low for 30 dB at 100 Hz                         tail and Cc set on the linear deck (65 dB estimated at 100 Hz)   psrr_band and pm rows
-R7     lets high-line rows pass      source resistance divides the ripple                   ripple referred to the vin pin, 10 ohm source                    psrr bench at the pin; the 10 kohm comparison is pending
-R8     lets settle and AC rows pass  a stuck rail or a zero-state operating point           start-up benches from zero, AC benches stop when their          startup_final row, 5 mV check in psrr and loop
-                                                                                            operating point is 5 mV off the transient
-R9     outside the input range       the pass conducts backwards when vin drops             stated in the datasheet                                          pause bench, pending
-R10    cosmetic                      fb on the inverting input latches                      fb on the mirror-diode side, out rises with fb                   loop bench phase, startup_final
-S1     lets settle pass wrongly      the divider's slow drift is read as the final value    capacitor units sized for fb's strays (0.006% at tt), the        divider_ratio row, startup bench
-                                                                                            start-up bench runs 200 ms and takes its end as the DC state
-S2     overstresses lv devices       isense or kick could put vin on an lv device           isense sourced from vout into an hv NMOS diode, kick only       ramp bench; the limiter's one lv pull-down sees at
-                                                                                            pulled down, start-up and ea all sg13_hv                         most the gate of the sink, about 1.1 V at 1 mA
-=====  ============================  =====================================================  ==============================================================  ==================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 30 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - blocks psrr_wide
+     - Miller Cc from gate to vout gives about 0 dB of rejection between crossover and gm_pass/C_L
+     - Cc into the ea's output cascode, gate damped to vin, chosen on the linear deck
+     - psrr bench (25 points a decade, frequency of the minimum printed), reduce.py notch test; psrr_wide open in the pending list
+   * - R2
+     - blocks vout rows, pm
+     - the diode stack alone sets fb from its capacitances
+     - matched cap_cmim divider tuned for fb's strays, minimum load from the reference
+     - divider_ratio row (met at tt, slow, fast)
+   * - R3
+     - blocks psrr_band
+     - the pair's tail starves at slow with a low vref
+     - vref near 0.80 V, hv pair 10u/5u
+     - dc rows at every corner; an ea block bench is not built yet
+   * - R4
+     - overstresses the reference
+     - the rail follows a fast input ramp
+     - gate referred to vin, start-up pull-down below the ea's pull-up
+     - startup_peak row over the ramp set
+   * - R5
+     - blocks function rows
+     - load-step droop with a slow ea
+     - Cc current buffer pulls the gate on a droop
+     - life bench at every corner, reduce.py droop tests
+   * - R6
+     - blocks psrr_band
+     - fu too low for 30 dB at 100 Hz
+     - tail and Cc set on the linear deck
+     - psrr_band and pm rows
+   * - R7
+     - lets high-line rows pass
+     - source resistance divides the ripple
+     - ripple referred to the vin pin, 10 ohm source
+     - psrr bench at the pin; the 10 kohm comparison is in the pending list
+   * - R8
+     - lets settle and AC rows pass
+     - a stuck rail or a zero-state operating point
+     - start-up benches from zero, AC benches stop when their operating point is 5 mV off the transient
+     - startup_final row, 5 mV check in psrr and loop
+   * - R9
+     - outside the input range
+     - the pass conducts backwards when vin drops
+     - stated in the datasheet
+     - pause bench, in the pending list
+   * - R10
+     - cosmetic
+     - fb on the inverting input latches
+     - fb on the mirror-diode side, out rises with fb
+     - loop bench phase, startup_final
+   * - S1
+     - lets settle pass wrongly
+     - the divider's slow drift is read as the final value
+     - capacitor units sized for fb's strays, the start-up bench runs 200 ms and takes its end as the DC state
+     - divider_ratio row, startup bench
+   * - S2
+     - overstresses lv devices
+     - isense or kick could put vin on an lv device
+     - isense sourced from vout into an hv NMOS diode, kick only pulled down, start-up and ea all sg13_hv
+     - ramp bench; the limiter's one lv pull-down sees at most the gate of the sink, about 1.1 V at 1 mA
+   * - L1
+     - blocks iq or sigma
+     - only L = 0.45 um puts V0 on 2/3 or 3/4, where a 1 um2 device takes 240 nA or a small one has 10 mV of sigma
+     - stack of L = 2 um devices at IC near 0.1, pair ratios 17 (width) and 3 (current), none over 30
+     - sizing.py tests (ratios over 30 and of 1 refused), ref bench at tt, slow and fast, sigma row
+   * - L2
+     - blocks pm, psrr_wide and the function rows
+     - the Cc node with the pair's branch current forms a high-Q pole pair with the pass device at 60 to 150 kHz
+     - none yet: the loop is reworked in the next piece of work
+     - loop bench takes the worst margin over every unity crossing; pm, psrr_wide and function rows at every corner, open in the pending list
+   * - L3
+     - blocks startup_peak
+     - a 0.1 us ramp to 3.0 V at fast with the reference starting only near 1.0 V
+     - the kick is current-limited, so the amplifier regulates near vref while the reference is kicked, and the release needs vout above two gate-source drops
+     - startup_peak row over the ramp set at every corner
+   * - L4
+     - none for the landed design
+     - a limiter driven straight from an hv NMOS diode stack cannot meet leak and clamp at once
+     - none: the limiter uses hv PMOS diodes and a leakage-tracking pull-down
+     - limiter_leak and clamp rows at every corner
+   * - L5
+     - moves vout 3 to 5% off 1.20 V
+     - a zero-drift stack lands 25 to 40 mV below V0 of its output device
+     - k/N = 2/3 kept, vref 0.7996 V reached with a bias current rising about as T^1.9
+     - ref bench vref and drift at tt, tc row, sizing.py test against a typed-in stack
+   * - S3
+     - blocks settle and startup_final
+     - release by isense alone let go near 0.5 V at tt and the reference fell back, so the rail sat near 0.4 V for up to 100 ms at 8 uA
+     - the release path needs isense and vout above two gate-source drops in series
+     - startup bench at tt, 0 and 8 uA; settle and startup_final rows
+   * - S4
+     - overstresses the rail
+     - a kick to ground forced the reference and the amplifier to microamps, and the rail ran to vin
+     - current-limited kick
+     - ramp bench, startup_peak row

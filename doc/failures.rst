@@ -26,4 +26,19 @@ Load-tracking tail and start-up
    A 1% copy of the pass current into the amplifier's bias turned the amplifier on while the reference was still off. With vref near zero it pulled the gate up against the 12 nA start-up pull-down and held vout near 0.58 V. The copy was removed.
 
 Start-up at 8 uA
-   With a scratch stand-in for the reference, start-up at 8 uA stalled near 0.5 V. The rail's rise through Cc cut the output cascode off, the gate rose, the load pulled vout below the stand-in's threshold, and the amplifier then held the gate up. It is open until it is rerun on the real reference.
+   With a scratch stand-in for the reference, start-up at 8 uA stalled near 0.5 V. On the transistor reference the same stall showed at tt, with the rail near 0.4 V for 50 to 100 ms at 8 uA and near 0.55 V for 5 ms at no load. The enable was pulled low by isense alone, and isense flows as soon as the kicked mirror conducts, so the start-up let go near 0.5 V. The reference then fell back towards its zero state, the amplifier was starved, and its current buffer held the gate up against nothing. The release now also needs vout above two gate-source drops (see the design notes).
+
+Kick at full strength
+   Pulling the kick line to ground forced the reference's mirror, ibias with it, to microamps. The amplifier's tail then pulled the gate down hard with vref near vout, and the rail ran to vin (2.0 V at tt) before the release. The kick is now a current-limited mirror of the start-up's bias.
+
+Enable latch from a diode-topped chain
+   An enable pull-up mirrored from a PMOS diode at the top of the start-up's bias chain left too little headroom at 1.5 V, and the start-up never began at tt or slow at 1.5 V. The diode and the pull-up were removed, because the release path no longer conducts while vout is low.
+
+Reference with a short subtracted device
+   A first reference subtracted one device of 820 fingers of 0.38u/0.45u, whose larger threshold shift over process cancelled most of the corner spread of vref. Its width ratio to the added device was over 200 and its pair ratio 39, which no matched layout holds, so the stack was rebuilt from L = 2 um devices with no ratio over 30, and vref now spreads with the kit's threshold.
+
+Temperature bench at one temperature
+   The tc bench set the temperature with ``option temp`` and then called ``reset``, which restored the deck's own temperature, so every point ran at 27 C and the figure read 0 ppm/C. The temperature is now set with ``set temp`` and no reset.
+
+Timestep too small at the release
+   With ngspice's default abstol of 1 pA, the transient stopped with "timestep too small" at node vin when the start-up let go at 0 C and at the fast corner, 3.0 V. abstol is 0.1 pA for every run, which suits branches of a few nanoamps.
