@@ -5,10 +5,15 @@ CONFIG := signoff/regulator.toml
 all: typical
 
 # the regulator's benches at typical, with the table of results
-BENCHES := dc startup ramp psrr loop iq limleak clamp life tc divider
+BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider
 
+# every bench runs, the failed ones are listed at the end
 typical:
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 test:
 	python3 -m pytest -q tests

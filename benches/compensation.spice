@@ -3,10 +3,11 @@ linear small-signal compensation study
 
 * planned operating point, overwritten for each case below
 * it = ea tail, il = load, nut = n kT/q of the ea devices, va = Early voltage of the ea devices
-* gmp, gdsp, cgsp = pass device, cl = output capacitance with the tag's 20 pF
+* gmp, gdsp = pass device, cgsp = its gate to vin (intrinsic, to bulk and overlap), cgdp = its gate to vout
+* cl = output capacitance with the tag's 20 pF
 * miller = 0 puts cc from vout into the output cascode's source, 1 from vout to the gate
 * adapt = share of the pass current copied into the tail
-.param it=20n il=8u adapt=0 nut=0.037 va=20 gmp=107u gdsp=0.13u cgsp=85f cl=55p cc=3p miller=0
+.param it=20n il=8u adapt=0 nut=0.037 va=20 gmp=131u gdsp=0.143u cgsp=205f cgdp=13.6f cl=55p cc=3p miller=0
 .param rd=1g cd=1f resr=1 kcg=0
 .param itail={it + adapt*il}
 .param gm1={itail/2/nut}
@@ -47,7 +48,7 @@ rto_g x g {1m + (1-miller)*1t}
 
 * gate node
 cgs g vin {cgsp}
-cgd g o 7f
+cgd g o {cgdp}
 cgx g 0 20f
 
 * damping network from the gate to vin
@@ -69,13 +70,14 @@ xclosed vr o2 ifb loop
 set num_threads=1
 
 * operating points: tt, slow and fast at zero load (the reference's own current) and at 8 uA
-* tail currents are the planned bias scaled over the corners, pass figures are the kit's at 40u/1u ng=4
+* tail currents are the planned bias scaled over the corners, pass figures are the kit's at 80u/1u ng=8 with vout at 1.2 V
 compose c_it   values 20n  20n  10n  10n  30n  30n
 compose c_il   values 130n 8.1u 50n  8.1u 200n 8.2u
 compose c_nut  values 0.037 0.037 0.0337 0.0337 0.0423 0.0423
-compose c_gmp  values 3.22u 107u 1.38u 111u 4.28u 98.7u
-compose c_gdsp values 2.92n 0.13u 1.93n 0.338u 3.25n 87.5n
-compose c_cgsp values 62f 105f 59f 104f 65f 106f
+compose c_gmp  values 3.26u 131u 1.38u 138u 4.33u 121u
+compose c_gdsp values 2.94n 0.143u 1.93n 0.308u 3.29n 0.101u
+compose c_cgsp values 136f 205f 130f 203f 142f 207f
+compose c_cgdp values 13.6f 13.6f 13.1f 13.2f 14.0f 14.0f
 compose c_cl   values 55p 55p 58.5p 58.5p 51.5p 51.5p
 
 * schemes: Miller, cascode only, cascode with buffer current, chosen, chosen with load-tracking tail
@@ -119,6 +121,8 @@ while s < 5
     alterparam gdsp = $&v
     let v = c_cgsp[p]
     alterparam cgsp = $&v
+    let v = c_cgdp[p]
+    alterparam cgdp = $&v
     let v = c_cl[p]
     alterparam cl = $&v
     reset

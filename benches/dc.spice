@@ -2,32 +2,79 @@ output over the input range, from a slow transient after start-up
 .include ../netlist/core.spice
 .include ../netlist/regulator.spice
 .include parts.spice
-.param iload=0
+.param iload=0 tsweep=2m window=0.5m
+.param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
+.param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
+.csparam tsweep={tsweep}
+.csparam window={window}
+.csparam tstop={tsweep + 10m}
 
-* start at the corner supply, then sweep down to 1.5 V, up to 3.0 V and back
-vsrc src 0 pwl(0 0 10u {vdd} 2m {vdd} 3m 1.5 4m 1.5 8m 3.0 9m 3.0 11m {vdd} 12m {vdd})
+* hold at the corner supply, then sweep down to 1.5 V, up to 3.0 V and back
+vsrc src 0 dc {vdd} pwl(0 0 10u {vdd} {tsweep} {vdd} {tsweep + 1m} 1.5 {tsweep + 2m} 1.5
++ {tsweep + 6m} 3.0 {tsweep + 7m} 3.0 {tsweep + 9m} {vdd} {tsweep + 10m} {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
 xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
-.save v(vout) v(vin)
+* the op starts from the state that the transient reached, filled in below
+.nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(xdut.gate)={ns_gate} v(xdut.casc)={ns_casc} v(xdut.fb)={ns_fb}
+.nodeset v(xdut.xcore.vref)={ns_vref} v(xdut.xcore.ibias)={ns_ibias} v(xdut.xcore.isense)={ns_isense} v(xdut.xcore.kick)={ns_kick}
+
+.save v(vin) v(vout) v(xdut.gate) v(xdut.casc) v(xdut.fb)
+.save v(xdut.xcore.vref) v(xdut.xcore.ibias) v(xdut.xcore.isense) v(xdut.xcore.kick)
 
 .control
 set num_threads=1
-tran 1u 12m 0 20u
+tran 1u $&tstop 0 20u
 
-let vout_min_v = -1
-let vout_max_v = -1
-let vin_max_v = -1
-meas tran vout_min_v min v(vout) from=1.5m to=12m
-meas tran vout_max_v max v(vout) from=1.5m to=12m
-meas tran vin_max_v max v(vin) from=1.5m to=12m
-if (vout_min_v > 0) & (vout_max_v > 0)
-  echo "vout_min_v = $&vout_min_v"
-  echo "vout_max_v = $&vout_max_v"
-  echo "vin_max_v = $&vin_max_v"
+* the sweep counts only if the rail had settled before it started
+let last = length(time) - 1
+let start = floor(mean(time le tsweep) * length(time) + 0.5) - 1
+let early = floor(mean(time le (tsweep - window)) * length(time) + 0.5) - 1
+let vout_start = v(vout)[start]
+let drift_mv = abs(vout_start - v(vout)[early]) * 1e3
+let window_ms = window * 1e3
+let t_end = time[last]
+if (t_end < tstop * 0.999) | (drift_mv > 1)
+  echo "error: the transient ran to $&t_end s and the rail moved $&drift_mv mV in the $&window_ms ms before the sweep, not settled"
+  quit 1
 end
+
+let vout_min = vecmin(v(vout)[start,last])
+let vout_max = vecmax(v(vout)[start,last])
+let vin_max = vecmax(v(vin)[start,last])
+set vout_start = "$&vout_start"
+set vout_min = "$&vout_min"
+set vout_max = "$&vout_max"
+set vin_max = "$&vin_max"
+
+* the state before the sweep must be the operating point at vdd
+foreach node vin vout
+  let level = v($node)[start]
+  alterparam ns_$node = $&level
+end
+foreach node gate casc fb
+  let level = v(xdut.$node)[start]
+  alterparam ns_$node = $&level
+end
+foreach node vref ibias isense kick
+  let level = v(xdut.xcore.$node)[start]
+  alterparam ns_$node = $&level
+end
+reset
+* gmin and source stepping drop the nodesets, so the first Newton solve gets more iterations
+option itl1=2000
+op
+let vout_op = v(vout)
+let offset_mv = abs(vout_op - $vout_start) * 1e3
+if offset_mv > 5
+  echo "error: operating point at $&vout_op V is $&offset_mv mV from the rail before the sweep, not settled"
+  quit 1
+end
+echo "vout_min_v = $vout_min"
+echo "vout_max_v = $vout_max"
+echo "vin_max_v = $vin_max"
 .endc
 
 .end

@@ -2,30 +2,74 @@ quiescent current from the input pin, no load
 .include ../netlist/core.spice
 .include ../netlist/regulator.spice
 .include parts.spice
+.param tstart=4m tstop=6m window=1m
+.param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
+.param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
+.csparam tstart={tstart}
+.csparam tstop={tstop}
+.csparam window={window}
 
-vsrc src 0 pwl(0 0 10u {vdd})
+vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
 xdut vin vout 0 regulator
 vctl ctl 0 0
 xload vout ctl 0 tagload
 
-.save v(vout) i(vsrc)
+* the op starts from the state that the transient reached, filled in below
+.nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(xdut.gate)={ns_gate} v(xdut.casc)={ns_casc} v(xdut.fb)={ns_fb}
+.nodeset v(xdut.xcore.vref)={ns_vref} v(xdut.xcore.ibias)={ns_ibias} v(xdut.xcore.isense)={ns_isense} v(xdut.xcore.kick)={ns_kick}
+
+.save i(vsrc) v(vin) v(vout) v(xdut.gate) v(xdut.casc) v(xdut.fb)
+.save v(xdut.xcore.vref) v(xdut.xcore.ibias) v(xdut.xcore.isense) v(xdut.xcore.kick)
 
 .control
 set num_threads=1
-tran 1u 6m 0 20u
+tran 1u $&tstop 0 20u
 
-* averaged over the last 2 ms, once the storage and output capacitors are charged
-let isupply = -i(vsrc)
-let iq_avg = -1
-let vout_end = -1
-meas tran iq_avg avg isupply from=4m to=6m
-meas tran vout_end find v(vout) at=6m
-if iq_avg > 0
-  let iq_na = iq_avg * 1e9
-  echo "iq_na = $&iq_na"
-  echo "vout_v = $&vout_end"
+* averaged from tstart, once the storage and output capacitors are charged and the rail has settled
+let last = length(time) - 1
+let start = floor(mean(time le tstart) * length(time) + 0.5) - 1
+let early = floor(mean(time le (tstart - window)) * length(time) + 0.5) - 1
+let vout_start = v(vout)[start]
+let drift_mv = abs(vout_start - v(vout)[early]) * 1e3
+let window_ms = window * 1e3
+let t_end = time[last]
+if (t_end < tstop * 0.999) | (drift_mv > 1)
+  echo "error: the transient ran to $&t_end s and the rail moved $&drift_mv mV in the $&window_ms ms before the average, not settled"
+  quit 1
 end
+let charge = integ(-i(vsrc))
+let iq_na = (charge[last] - charge[start]) / (time[last] - time[start]) * 1e9
+let vout_v = v(vout)[last]
+set vout_start = "$&vout_start"
+set iq_na = "$&iq_na"
+set vout_v = "$&vout_v"
+
+* the state at tstart must be the operating point
+foreach node vin vout
+  let level = v($node)[start]
+  alterparam ns_$node = $&level
+end
+foreach node gate casc fb
+  let level = v(xdut.$node)[start]
+  alterparam ns_$node = $&level
+end
+foreach node vref ibias isense kick
+  let level = v(xdut.xcore.$node)[start]
+  alterparam ns_$node = $&level
+end
+reset
+* gmin and source stepping drop the nodesets, so the first Newton solve gets more iterations
+option itl1=2000
+op
+let vout_op = v(vout)
+let offset_mv = abs(vout_op - $vout_start) * 1e3
+if offset_mv > 5
+  echo "error: operating point at $&vout_op V is $&offset_mv mV from the rail at tstart, not settled"
+  quit 1
+end
+echo "iq_na = $iq_na"
+echo "vout_v = $vout_v"
 .endc
 
 .end

@@ -1,9 +1,13 @@
 loop gain by Tian's method, the loop opened at the pass gate
 .include ../netlist/core.spice
 .include parts.spice
-.param iload=0
+.param iload=0 tstart=5m window=1m
+.param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
+.param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
+.csparam tstart={tstart}
+.csparam window={window}
 
-vsrc src 0 pwl(0 0 10u {vdd})
+vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
 xcore vin vout gate casc fb 0 core
 xdivider vout fb 0 divider
@@ -16,21 +20,46 @@ xload vout ctl 0 tagload
 vprobe gatep gate dc 0 ac 0
 iprobe 0 gatep dc 0 ac 0
 
+* the op starts from the state that the start-up transient reached, filled in below
+.nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(gate)={ns_gate} v(casc)={ns_casc} v(fb)={ns_fb}
+.nodeset v(xcore.vref)={ns_vref} v(xcore.ibias)={ns_ibias} v(xcore.isense)={ns_isense} v(xcore.kick)={ns_kick}
+
 .control
 set num_threads=1
 
 * own start-up from zero
-save v(vout)
-tran 1u 5m 0 20u
-let vout_tran = -1
-meas tran vout_tran find v(vout) at=5m
-set vout_tran = $&vout_tran
+save v(vin) v(vout) v(gate) v(casc) v(fb) v(xcore.vref) v(xcore.ibias) v(xcore.isense) v(xcore.kick)
+tran 1u $&tstart 0 20u
+let last = length(time) - 1
+let vout_tran = v(vout)[last]
+let early = floor(mean(time le (time[last] - window)) * length(time) + 0.5) - 1
+let drift_mv = abs(vout_tran - v(vout)[early]) * 1e3
+let window_ms = window * 1e3
+let t_end = time[last]
+echo "vout_tran_v = $&vout_tran"
+if (t_end < tstart * 0.999) | (drift_mv > 1)
+  echo "error: the start-up ran to $&t_end s and the rail moved $&drift_mv mV in its last $&window_ms ms, not settled"
+  quit 1
+end
+
+* operating point from the end of the start-up
+foreach node vin vout gate casc fb
+  let level = v($node)[last]
+  alterparam ns_$node = $&level
+end
+foreach node vref ibias isense kick
+  let level = v(xcore.$node)[last]
+  alterparam ns_$node = $&level
+end
+set vout_tran = "$&vout_tran"
+reset
+* gmin and source stepping drop the nodesets, so the first Newton solve gets more iterations
+option itl1=2000
 op
 let vout_op = v(vout)
 let offset_mv = abs(vout_op - $vout_tran) * 1e3
-echo "vout_tran_v = $vout_tran"
 echo "vout_op_v = $&vout_op"
-if ($vout_tran < 0) | (offset_mv > 5)
+if offset_mv > 5
   echo "error: operating point is $&offset_mv mV from the start-up transient"
   quit 1
 end
@@ -50,24 +79,47 @@ let ii = i(vprobe)
 let tloop = -1 / (1 - 1 / (2 * (ac1.iv * vi - ac1.vv * ii) + ac1.vv + ii))
 let tmag = db(tloop)
 let tphase = cph(tloop) * 180 / pi
+let decade = log10(real(frequency))
 
-* phase margin at the last unity crossing, gain margin at the first -180 degrees
-let fu_hz = -1
-meas ac fu_hz when tmag=0 fall=last
-if fu_hz > 0
-  meas ac phase_fu find tphase at=fu_hz
-  let pm_deg = 180 + phase_fu
+* phase margin at every unity crossing, gain margin at every -180 degree crossing
+let crossings = 0
+let pm_deg = 1000
+let gm_db = 1000
+let k = 1
+while k < length(tmag)
+  let below = k - 1
+  if (tmag[below] ge 0) ne (tmag[k] ge 0)
+    let share = tmag[below] / (tmag[below] - tmag[k])
+    let f_cross = 10 ^ (decade[below] + share * (decade[k] - decade[below]))
+    let margin = 180 + tphase[below] + share * (tphase[k] - tphase[below])
+    echo "unity crossing at $&f_cross Hz, phase margin $&margin deg"
+    let crossings = crossings + 1
+    let fu_hz = f_cross
+    if margin < pm_deg
+      let pm_deg = margin
+    end
+  end
+  if (tphase[below] ge -180) ne (tphase[k] ge -180)
+    let share = (tphase[below] + 180) / (tphase[below] - tphase[k])
+    let margin = -(tmag[below] + share * (tmag[k] - tmag[below]))
+    if margin < gm_db
+      let gm_db = margin
+    end
+  end
+  let k = k + 1
+end
+
+if crossings > 0
   let dc_gain_db = tmag[0]
   echo "fu_hz = $&fu_hz"
   echo "pm_deg = $&pm_deg"
   echo "dc_gain_db = $&dc_gain_db"
-  let f180 = -1
-  meas ac f180 when tphase=-180 cross=1
-  if f180 > 0
-    meas ac t180 find tmag at=f180
-    let gm_db = -t180
+  if gm_db < 1000
     echo "gm_db = $&gm_db"
   end
+else
+  echo "error: the loop gain never crosses 0 dB"
+  quit 1
 end
 .endc
 

@@ -2,44 +2,93 @@ output temperature coefficient, box method over 0 to 70 C
 .include ../netlist/core.spice
 .include ../netlist/regulator.spice
 .include parts.spice
+.param tstop=4m window=1m
+.param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
+.param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
+.csparam tstop={tstop}
+.csparam window={window}
 
-vsrc src 0 pwl(0 0 10u {vdd})
+vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
 xdut vin vout 0 regulator
 vctl ctl 0 0
 xload vout ctl 0 tagload
 
-.save v(vout)
+* the op starts from the state that the transient reached, filled in below
+.nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(xdut.gate)={ns_gate} v(xdut.casc)={ns_casc} v(xdut.fb)={ns_fb}
+.nodeset v(xdut.xcore.vref)={ns_vref} v(xdut.xcore.ibias)={ns_ibias} v(xdut.xcore.isense)={ns_isense} v(xdut.xcore.kick)={ns_kick}
+
+.save v(vin) v(vout) v(xdut.gate) v(xdut.casc) v(xdut.fb)
+.save v(xdut.xcore.vref) v(xdut.xcore.ibias) v(xdut.xcore.isense) v(xdut.xcore.kick)
 
 .control
 set num_threads=1
-let vmax = -1
-let vmin = 100
-let vnom = -1
-let found = 1
+
+* vectors do not outlive their plot, so results are kept in variables
+set vmax = 0
+set vmin = 100
+set vnom = 0
+set found = 1
+let window_ms = window * 1e3
 foreach celsius 0 27 50 70
-  option temp = $celsius
+  foreach node vin vout gate casc fb vref ibias isense kick
+    alterparam ns_$node = 0
+  end
+  * a reset brings back the deck's own temperature, so it is set after each one
   reset
-  tran 1u 4m 0 20u
-  let vend = -1
-  meas tran vend find v(vout) at=4m
-  if vend < 0
-    let found = 0
+  set temp = $celsius
+  tran 1u $&tstop 0 20u
+
+  * the end of each start-up counts only when the rail has settled at the operating point
+  let last = length(time) - 1
+  let early = floor(mean(time le (time[last] - window)) * length(time) + 0.5) - 1
+  let vend = v(vout)[last]
+  let drift_mv = abs(vend - v(vout)[early]) * 1e3
+  let t_end = time[last]
+  set vend = "$&vend"
+  if (t_end < tstop * 0.999) | (drift_mv > 1)
+    echo "error: at $celsius C the start-up ran to $&t_end s and the rail moved $&drift_mv mV in its last $&window_ms ms, not settled"
+    set found = 0
+  else
+    foreach node vin vout
+      let level = v($node)[last]
+      alterparam ns_$node = $&level
+    end
+    foreach node gate casc fb
+      let level = v(xdut.$node)[last]
+      alterparam ns_$node = $&level
+    end
+    foreach node vref ibias isense kick
+      let level = v(xdut.xcore.$node)[last]
+      alterparam ns_$node = $&level
+    end
+    reset
+    set temp = $celsius
+    * gmin and source stepping drop the nodesets, so the first Newton solve gets more iterations
+    option itl1=2000
+    op
+    let offset_mv = abs(v(vout) - $vend) * 1e3
+    if offset_mv > 5
+      echo "error: at $celsius C the operating point is $&offset_mv mV from the end of the start-up, not settled"
+      set found = 0
+    end
   end
-  echo "temp $celsius vout $&vend"
-  if vend > vmax
-    let vmax = vend
+  echo "temp $celsius C: vout $vend V"
+  if $vend > $vmax
+    set vmax = $vend
   end
-  if vend < vmin
-    let vmin = vend
+  if $vend < $vmin
+    set vmin = $vend
   end
   if $celsius = 27
-    let vnom = vend
+    set vnom = $vend
   end
 end
-if found & (vnom > 0)
-  let tc_ppm = (vmax - vmin) / (vnom * 70) * 1e6
+if $found = 1
+  let tc_ppm = ($vmax - $vmin) / ($vnom * 70) * 1e6
   echo "tc_ppm = $&tc_ppm"
+else
+  quit 1
 end
 .endc
 

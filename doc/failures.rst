@@ -27,3 +27,27 @@ Load-tracking tail and start-up
 
 Start-up at 8 uA
    With a scratch stand-in for the reference, start-up at 8 uA stalled near 0.5 V. The rail's rise through Cc cut the output cascode off, the gate rose, the load pulled vout below the stand-in's threshold, and the amplifier then held the gate up. It is open until it is rerun on the real reference.
+
+Operating point at zero input
+   The source of the loop and psrr benches had no DC value, so the operating point was taken at vin = 0 and never matched the start-up transient. The source now has vdd as its DC value and keeps its ramp from zero. From scratch the operating point then fell into the zero state, so it is started from nodesets filled with the state at the end of the bench's own start-up.
+
+Newton iterations from the nodesets
+   At 0 C the operating point from the nodesets failed within the default 100 iterations, and gmin stepping then dropped the nodesets and found the zero state. The benches allow 2000 iterations for that solve.
+
+Start-up plateau read as settled
+   During the slow start-up the rail sits almost still (0.014 mV in 0.5 ms at 0.59 V, tt, 0 C, no load) while the gate and the reference still move, so a check of the rail's slope alone passed it. Every bench that reads a settled rail now also requires that state to be the operating point within 5 mV, and prints no figure otherwise.
+
+Figures of an aborted transient
+   At 3.0 V and 8 uA the ramp bench stopped with a time step too small at the start-up's release, and still printed the peak of the part that had run. Its steps are now at most 2 us, and every bench checks that its transient reached its stop time.
+
+Worst value lost between runs
+   A vector set inside a loop of runs belongs to the plot of that run, so the ramp and tc benches kept the last value instead of the worst. They keep their results in variables.
+
+Temperature lost on reset
+   The tc bench set the temperature before a reset, which brings back the deck's own temperature, so every point ran at 27 C and the coefficient read 0. The temperature is now set after each reset.
+
+Clamp figure from the initial condition
+   The clamp bench started its capacitor at the corner's supply, which at the fast corner is above the limiter's onset, so its peak was the starting voltage. The capacitor now starts at the supply but at most 2.0 V, and the bench prints the peak and the settled clamp voltage.
+
+Start-up figures
+   The startup bench wrote its trace under the column v(vout), which reduce.py settle does not read, and printed vout_final_v twice, once from meas and once from echo. The column is vout and each figure is printed once.

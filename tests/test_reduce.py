@@ -61,10 +61,12 @@ def reduce(mode, directory, *options):
     return parse(stdout.getvalue())
 
 
-def assert_fails(result):
+def assert_fails(result, message):
     assert result.returncode == 2
     assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert message in lines[0]
 
 
 def write_table(path, names, columns):
@@ -90,28 +92,27 @@ def exponential(start, delay=0.0, tau=TAU, stop=3e-3):
 def test_settle_rising_exponential(tmp_path):
     write_startup(tmp_path, *exponential(0.0))
     result = reduce("settle", tmp_path)
-    assert result["t_settle_ms"] == pytest.approx(TAU * math.log(1 / 0.02) * 1e3, rel=1e-3)
+    assert result["t_settle_ms"] == pytest.approx(0.78240, rel=1e-3)
 
 
 def test_settle_falling_exponential(tmp_path):
     write_startup(tmp_path, *exponential(1.5 * VFINAL))
     result = reduce("settle", tmp_path)
-    assert result["t_settle_ms"] == pytest.approx(TAU * math.log(0.5 / 0.02) * 1e3, rel=1e-3)
+    assert result["t_settle_ms"] == pytest.approx(0.64378, rel=1e-3)
 
 
 def test_settle_counts_from_t0(tmp_path):
     write_startup(tmp_path, *exponential(0.0, delay=0.5e-3))
-    settled = TAU * math.log(1 / 0.02) * 1e3
     shifted = reduce("settle", tmp_path, "--t0", "0.5e-3")
-    assert shifted["t_settle_ms"] == pytest.approx(settled, rel=1e-3)
+    assert shifted["t_settle_ms"] == pytest.approx(0.78240, rel=1e-3)
     plain = reduce("settle", tmp_path)
-    assert plain["t_settle_ms"] == pytest.approx(settled + 0.5, rel=1e-3)
+    assert plain["t_settle_ms"] == pytest.approx(1.28240, rel=1e-3)
 
 
 def test_settle_band_option(tmp_path):
     write_startup(tmp_path, *exponential(0.0))
     result = reduce("settle", tmp_path, "--band", "0.05")
-    assert result["t_settle_ms"] == pytest.approx(TAU * math.log(1 / 0.05) * 1e3, rel=1e-3)
+    assert result["t_settle_ms"] == pytest.approx(0.59915, rel=1e-3)
 
 
 def test_settle_inside_band_from_start(tmp_path):
@@ -132,30 +133,33 @@ def test_settle_reads_signoff_dir():
 
 def test_settle_dir_overrides_signoff_dir(tmp_path):
     environment = {"SIGNOFF_DIR": str(CASES / "settle_spike")}
-    assert_fails(run("settle", tmp_path, environment=environment))
+    assert_fails(run("settle", tmp_path, environment=environment), "startup.txt: file not found")
 
 
 def test_settle_fails_when_unsettled(tmp_path):
     write_startup(tmp_path, *exponential(0.0, tau=2e-3))
-    assert_fails(run("settle", tmp_path))
+    assert_fails(run("settle", tmp_path), "is outside the band, not settled")
 
 
 def test_settle_fails_on_nan(tmp_path):
     time, vout = exponential(0.0)
     vout[100] = np.nan
     write_startup(tmp_path, time, vout)
-    assert_fails(run("settle", tmp_path))
+    assert_fails(run("settle", tmp_path), "column vout holds NaN or infinite values")
 
 
 def test_settle_fails_without_final(tmp_path):
     write_startup(tmp_path, *exponential(0.0))
     (tmp_path / "final.txt").write_text("vout_final = 1.2\n")
-    assert_fails(run("settle", tmp_path))
+    assert_fails(run("settle", tmp_path), "expected one line 'vfinal = number', found 0")
 
 
-@pytest.mark.parametrize("case", ["garbled_row", "missing_column"])
-def test_settle_fails_on_bad_case(case):
-    assert_fails(run("settle", CASES / case))
+@pytest.mark.parametrize("case, message", [
+    ("garbled_row", "startup.txt:5: 6 fields, header has 2"),
+    ("missing_column", "startup.txt: column vout missing"),
+])
+def test_settle_fails_on_bad_case(case, message):
+    assert_fails(run("settle", CASES / case), message)
 
 
 def test_settle_fails_on_repeated_header(tmp_path):
@@ -163,16 +167,18 @@ def test_settle_fails_on_repeated_header(tmp_path):
     lines = (CASES / "settle_spike" / "startup.txt").read_text().splitlines()
     lines.insert(3, lines[0])
     (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
-    assert_fails(run("settle", tmp_path))
+    assert_fails(run("settle", tmp_path), "startup.txt:4: not a row of numbers")
 
 
 def test_no_run_folder_fails():
-    assert_fails(run("settle"))
+    assert_fails(run("settle"), "no run folder, set SIGNOFF_DIR or give --dir")
 
 
-@pytest.mark.parametrize("mode", ["settle", "psrr", "life"])
-def test_missing_file_fails(tmp_path, mode):
-    assert_fails(run(mode, tmp_path))
+@pytest.mark.parametrize("mode, name", [
+    ("settle", "startup.txt"), ("psrr", "psrr.txt"), ("life", "life.txt"),
+])
+def test_missing_file_fails(tmp_path, mode, name):
+    assert_fails(run(mode, tmp_path), f"{name}: file not found")
 
 
 # psrr
@@ -212,6 +218,20 @@ def test_psrr_dip_inside_band(tmp_path):
     assert reduce("psrr", tmp_path)["psrr_band_db"] == pytest.approx(25, abs=1e-6)
 
 
+@pytest.mark.parametrize("depths, worst", [((20, 10), 1e5), ((10, 20), 1e3)])
+def test_psrr_deeper_of_two_notches(tmp_path, depths, worst):
+    frequency = sweep()
+    decade = np.log10(frequency)
+    rejection = np.full(len(frequency), 50.0)
+    for depth, centre in zip(depths, [3.0, 5.0]):
+        rejection -= (50 - depth) * np.exp(-((decade - centre) / 0.2) ** 2)
+    write_psrr(tmp_path, frequency, rejection)
+    result = reduce("psrr", tmp_path)
+    assert result["psrr_min_db"] == pytest.approx(10, abs=0.1)
+    assert result["psrr_fmin_hz"] == pytest.approx(worst, rel=0.02)
+    assert result["psrr_band_db"] == pytest.approx(50, abs=0.1)
+
+
 def test_psrr_accepts_twenty_per_decade_within_tolerance(tmp_path):
     frequency = sweep(start=1.0009, stop=1e7, per_decade=20)
     write_psrr(tmp_path, frequency, np.full(len(frequency), 50.0))
@@ -219,23 +239,23 @@ def test_psrr_accepts_twenty_per_decade_within_tolerance(tmp_path):
     assert result["psrr_band_db"] == 50
 
 
-@pytest.mark.parametrize("frequency", [
-    sweep(start=1.002),
-    sweep(start=2.0),
-    sweep(stop=5e6),
-    sweep(per_decade=19),
-    np.concatenate([sweep(stop=1e3), sweep(start=1e4)[1:]]),
+@pytest.mark.parametrize("frequency, message", [
+    (sweep(start=1.002), "sweep starts at 1.002 Hz, above 1 Hz"),
+    (sweep(start=2.0), "sweep starts at 2 Hz, above 1 Hz"),
+    (sweep(stop=5e6), "below 10 MHz"),
+    (sweep(per_decade=19), "points per decade somewhere, need 20"),
+    (np.concatenate([sweep(stop=1e3), sweep(start=1e4)[1:]]), "points per decade somewhere, need 20"),
 ], ids=["start_1p002", "start_2", "stop_5meg", "per_decade_19", "gap"])
-def test_psrr_fails_on_short_or_sparse_sweep(tmp_path, frequency):
+def test_psrr_fails_on_short_or_sparse_sweep(tmp_path, frequency, message):
     write_psrr(tmp_path, frequency, np.full(len(frequency), 50.0))
-    assert_fails(run("psrr", tmp_path))
+    assert_fails(run("psrr", tmp_path), message)
 
 
 def test_psrr_fails_on_decreasing_frequency(tmp_path):
     frequency = sweep()
     frequency[200], frequency[201] = frequency[201], frequency[200]
     write_psrr(tmp_path, frequency, np.full(len(frequency), 50.0))
-    assert_fails(run("psrr", tmp_path))
+    assert_fails(run("psrr", tmp_path), "frequency is not positive and increasing")
 
 
 def test_psrr_fails_on_nan(tmp_path):
@@ -243,7 +263,7 @@ def test_psrr_fails_on_nan(tmp_path):
     rejection = np.full(len(frequency), 50.0)
     rejection[300] = np.nan
     write_psrr(tmp_path, frequency, rejection)
-    assert_fails(run("psrr", tmp_path))
+    assert_fails(run("psrr", tmp_path), "column psrr_db holds NaN or infinite values")
 
 
 # life
@@ -305,23 +325,23 @@ def test_life_from_option(tmp_path):
 def test_life_fails_when_load_never_reaches_8u(tmp_path):
     steps = [(3.0e-3, True, 80), (3.5e-3, False, 50)]
     write_life(tmp_path, life_trace(steps, high=6e-6))
-    assert_fails(run("life", tmp_path))
+    assert_fails(run("life", tmp_path), "load peaks at 6e-06 A, never reaches 8 uA")
 
 
 def test_life_fails_without_steps_in_window(tmp_path):
     steps = [(1.2e-3, True, 80)]
     write_life(tmp_path, life_trace(steps))
-    assert_fails(run("life", tmp_path))
+    assert_fails(run("life", tmp_path), "no load step inside the window")
 
 
 def test_life_fails_on_empty_window(tmp_path):
     steps = [(3.0e-3, True, 80), (3.5e-3, False, 50)]
     write_life(tmp_path, life_trace(steps))
-    assert_fails(run("life", tmp_path, "--from", "6e-3"))
+    assert_fails(run("life", tmp_path, "--from", "6e-3"), "window from 0.006 s holds no samples")
 
 
 def test_life_fails_on_missing_column(tmp_path):
     steps = [(3.0e-3, True, 80), (3.5e-3, False, 50)]
     time, vout, load, vin = life_trace(steps)
     write_table(tmp_path / "life.txt", ["time", "vout", "i(vload)", "vin"], [time, vout, load, vin])
-    assert_fails(run("life", tmp_path))
+    assert_fails(run("life", tmp_path), "life.txt: column iload missing")
