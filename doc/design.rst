@@ -46,16 +46,32 @@ The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMO
 Compensation
 ------------
 
-The scheme was chosen on the linear small-signal deck ``benches/compensation.spice`` (``make compensation``), at the planned operating points of tt, slow and fast, each at zero load (the reference's own current of 130, 50 and 200 nA) and at 8 uA. Its pass device figures are the PDK's at 40u/1u. The acceptance was 15 dB of PSRR at every frequency at 8 uA and 50 degrees of phase margin at 0 and 8 uA.
+The scheme was chosen on the linear small-signal deck ``benches/compensation.spice`` (``make compensation``), at the planned operating points of tt, slow and fast, each at zero load and at 8 uA. The deck takes the gm, gds and gate capacitances of the 80u/1u pass device from an operating point of the kit's device at each corner. It is a model of the loop, not the circuit. The acceptance was 15 dB of PSRR at every frequency at 8 uA and 50 degrees of phase margin at 0 and 8 uA.
 
-=============================================  =========  ===========  ==================
-scheme                                          PM (deg)   gain margin  PSRR min at 8 uA
-=============================================  =========  ===========  ==================
-Miller, 3 pF from gate to vout                  41 to 87   20 dB        -0.9 dB
-3 pF into the output cascode's source            negative   negative     -15 dB
-the same, cascode with four extra tail shares    95         8 dB         -8.6 dB
-the same, gate damped by 2 Mohm and 2 pF to vin  67 to 96   25 dB        19.5 dB
-=============================================  =========  ===========  ==================
+.. list-table::
+   :header-rows: 1
 
-Miller compensation ties the gate to vout and leaves about 0 dB of rejection, as expected. Cc into the cascode's source keeps the gate referred to vin, but the cascode's source conductance in series with Cc, the gate capacitance and the load capacitance form a pair of poles whose damping falls with the pass device's gm. Two changes fix it. The output cascode carries four extra half-tail shares (sunk at casc, sourced into out), so its source conductance is five times the pair's and the loop gain above the zero at gm_c/Cc stays near -17 dB. A 2 Mohm rhigh resistor in series with 2 pF from the gate to vin damps the pair of poles at 8 uA and keeps the gate tied to vin at high frequency. The deck estimates a phase margin of 67 degrees or more, a gain margin of 25 dB or more and 19.5 dB of PSRR at 8 uA, 65 dB or more at 100 Hz. A load-tracking tail (a 1% copy of the pass current into the amplifier's bias) raised the loop's bandwidth at 8 uA, but it biased the amplifier from the pass current while the reference was still off and stalled the start-up, so it was removed (see the failure notes).
+   * - scheme (deck)
+     - phase margin (deg)
+     - gain margin (dB)
+     - least PSRR at 8 uA (dB)
+   * - Miller, 3 pF from gate to vout
+     - 40.5 to 87.5
+     - 20.1 to 42.6
+     - -0.3 to -0.3
+   * - 3 pF into the output cascode's source
+     - negative
+     - negative
+     - -20.8 to -9.0
+   * - the same, cascode with four extra half-tail shares
+     - 93.7 to 96.3
+     - 8.6 to 12.3
+     - -6.0 to -4.8
+   * - the same, gate damped by 2 Mohm and 2 pF to vin (chosen)
+     - 66.6 to 96.0
+     - 24.0 to 43.2
+     - 16.1 to 16.5
 
+Miller compensation ties the gate to vout and leaves about 0 dB of rejection. Cc into the cascode's source keeps the gate referred to vin, but the cascode's source conductance in series with Cc, the gate capacitance and the load capacitance form a pair of poles whose damping falls with the pass device's gm. The output cascode carries four extra half-tail shares (sunk at casc, sourced into out), and a 2 Mohm rhigh resistor in series with 2 pF from the gate to vin damps the pair of poles and keeps the gate tied to vin at high frequency. A load-tracking tail (a 1% copy of the pass current into the amplifier's bias) stalled the start-up and was removed (see the failure notes).
+
+The transistor loop does not reach the deck's figures at 8 uA. The loop bench (Tian's method, worst margin over every unity crossing) gives 38.3 degrees at a 358 kHz crossover at tt and 32.5 degrees at slow, and the psrr bench's minimum is 7.3 dB at 398 kHz at tt. Why the deck and the circuit differ has not been traced yet, so pm and psrr_wide stand open in the pending list for the loop's rework.

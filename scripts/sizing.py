@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Size the threshold chain of the Ueno-type reference from the fit in vthfit.json.
-
-vref = VGS_a - VGS_b + VGS_c - VGS_d + VGS_e, each VGS = V0(IC) - b(IC) T at the device's
-own inversion coefficient. A pair whose devices run at IC_a / IC_b = K adds about s ln K
-of PTAT, and the regulator puts out vref N/k with the divider tap k/N = 2/3.
-"""
 import argparse
 import json
 import math

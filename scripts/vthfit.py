@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Gate voltage of the kit's sg13_hv_nmos over 0 to 70 C at constant inversion coefficient.
-
-The bias current of a Ueno-type reference (Ueno, Hirose, Asai and Amemiya, "A 300 nW,
-15 ppm/C, 20 ppm/V CMOS voltage reference circuit consisting of subthreshold MOSFETs",
-IEEE JSSC, 2009) rises with temperature about as I_spec does, so every device in its
-stack holds its inversion coefficient IC = I / I_spec. Here the current follows the
-measured I_spec(T) of each length, and VGS(T) at fixed IC is fitted with a line V0 - b T.
-"""
+# the bias law follows Ueno, Hirose, Asai and Amemiya, "A 300 nW, 15 ppm/C, 20 ppm/V CMOS voltage
+# reference circuit consisting of subthreshold MOSFETs", IEEE JSSC, 2009, Sections II and III
 import argparse
 import json
 import math
