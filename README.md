@@ -16,18 +16,25 @@ A nanopower series regulator for the power-management front end of a passive UHF
 
 ## Results
 
-No figure of the whole regulator exists yet, because the reference block (`netlist/ref.spice`) is still an empty placeholder and every bench of the whole circuit needs it. The table holds what was run on the schematic, block by block (`signoff sim signoff/regulator.toml BENCH --corner tt`) and from the linear compensation deck (`make compensation`), which is a model of the loop and not the circuit.
+The table holds the whole regulator on the schematic at typical (tt, 2.0 V, 27 C), from one `signoff run signoff/regulator.toml` in CI. The same run's figures at the slow and fast corners are in its `spec/table.md`. Rows that are still open at some corner stand in `signoff/pending`, which `signoff run` prints.
 
-| figure | value | source |
+| figure | value at tt | row |
 |---|---|---|
-| divider ratio error from power-up | 0.006% (0.23% slow, 0.002% fast) | schematic, divider bench |
-| limiter current at 2.2 V | 0.21 nA (0.014 nA slow, 2.9 nA fast) | schematic, limleak bench |
-| limiter clamp at 10 uA, from the corner's supply | 2.74 V (2.79 V slow; 3.00 V fast, where the start at 3.0 V is the highest point) | schematic, clamp bench in signoff run |
-| phase margin, 0 and 8 uA | 67 degrees or more over tt, slow and fast | linear compensation deck |
-| PSRR minimum at 8 uA | 19.5 dB or more | linear compensation deck |
-| Cout | 34.7 pF, 23,100 um2 | schematic |
+| output over 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C | 1.190 to 1.196 V | vout_low, vout_high, met |
+| output through the life bench (lowest, highest) | 1.117 V, 1.304 V | function_tt_low, function_tt_high, met |
+| quiescent current, no load | 163 nA | iq, met |
+| PSRR from 10 to 100 Hz, 8 uA | 50.6 dB | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA | 7.3 dB | psrr_wide, open |
+| phase margin at 0 and 8 uA | 71.6 and 38.3 degrees | pm, open |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA | 0.33 and 0.36 ms | settle, met |
+| rail's peak over the ramp set | 1.330 V | startup_peak, met at tt, open at slow |
+| output sigma, 30 mismatch samples | 44.5 mV | sigma, open |
+| output drift, 0 to 70 C | 36 ppm/C | tc (stretch), met |
+| limiter current at 2.2 V | 0.21 nA | limiter_leak, met |
+| input against a 10 uA source | 2.83 V | clamp, met |
+| divider ratio error from power-up | 0.006% | divider_ratio, met |
 
-What is still open is listed in `signoff/pending`, which `signoff run` prints.
+The reference alone (reference bench, schematic, tt) puts out 0.7996 V and draws 107 nA from the rail. Cout is 34.7 pF of cap_cmim, 23,100 um2.
 
 ## Ports
 
