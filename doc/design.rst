@@ -10,7 +10,7 @@ The reference puts out the NMOS threshold voltage extrapolated to 0 K, after Uen
 
 The added devices (xma, xmc, xme) are single 1.1u/2u units at an inversion coefficient near 0.1. Each subtracted device (xmb, xmd) is 17 units at a third of the current, so each pair has a width ratio of 17 and a current ratio of 3 (K = 51), and no ratio in the reference exceeds 30. The pairs add the PTAT voltage that cancels the fall of the added gate-source voltages. The stack sits on the common substrate, and xmb with xmc and xmd with xme share their sources, so most of the body effect cancels within each pair. Cascodes with their gates on vref hold the subtracted devices' drains near 0.35 V against the rail. The copies ibias (20 nA into the amplifier's bias diode) and isense (5 nA into the start-up's hv NMOS diode) are PMOS fingers of the same mirror.
 
-``scripts/sizing.py`` predicts the stack from the kit's fit (``scripts/vthfit.json``, made by ``scripts/vthfit.py``) at each device's own inversion level. For these sizes it predicts 0.7959 V with every bulk at its source and 0.8088 V on the common substrate, where zero drift would ask for a second pair of K = 84. The transistor stack on the common substrate reaches near-zero drift with both pairs at K = 51 and 0.7996 V, because the bias current rises about as T^1.9 (total reference current 87.6, 106.8 and 135.7 nA at 0, 27 and 70 C, tt), faster than the T^1.2 of I_spec at this length. The pair ratio was set on the reference bench by sweeping both pairs from 10 to 30 at tt, and 17 was the ratio at which the box drift was least with vref nearest 0.80 V.
+``scripts/sizing.py`` predicts the stack from the kit's fit (``scripts/vthfit.json``, made by ``scripts/vthfit.py``) at each device's own inversion level. For these sizes it predicts 0.7959 V with every bulk at its source and 0.8088 V on the common substrate, where zero drift would ask for a second pair of K = 84. The transistor stack on the common substrate reaches near-zero drift with both pairs at K = 51 and 0.7996 V, because the bias current rises about as T^1.9 (total reference current 87.6, 106.8 and 135.7 nA at 0, 27 and 70 C, tt), faster than the T^1.2 of I_spec at this length. The pair ratio was set by runs of the reference alone at vdd 1.2 V, tt, with both pairs swept over 10, 14, 17, 20, 24 and 30 units. Of these, 17 gave the least drift and the vref nearest 0.80 V.
 
 Figures from the reference bench (schematic, ``signoff sim signoff/regulator.toml ref --corner C``), with vdd = 1.2 V from zero:
 
