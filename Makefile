@@ -1,6 +1,6 @@
 CONFIG := signoff/regulator.toml
 
-.PHONY: all typical test compensation clean
+.PHONY: all typical test clean
 
 all: typical
 
@@ -18,11 +18,6 @@ typical:
 test:
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
-
-# linear small-signal record of the compensation choice, no kit needed
-compensation:
-	mkdir -p build/compensation
-	cd build/compensation && ngspice -b ../../benches/compensation.spice | grep scheme
 
 clean:
 	rm -rf build

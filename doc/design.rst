@@ -39,39 +39,76 @@ The enable falls only through a series path that needs both the reference's isen
 Loop
 ----
 
-The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 34.7 pF of cap_cmim (23,100 um2) and the tag adds 20 pF.
+The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 40.3 pF of cap_cmim (26,900 um2) and the tag adds 20 pF.
 
-The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes. The tail is half of the reference's ibias, 10 nA at typical.
+The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Compensation
-------------
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch, sunk at casc and sourced into the gate by a matched PMOS copy. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple.
 
-The scheme was chosen on the linear small-signal deck ``benches/compensation.spice`` (``make compensation``), at the planned operating points of tt, slow and fast, each at zero load and at 8 uA. The deck takes the gm, gds and gate capacitances of the 80u/1u pass device from an operating point of the kit's device at each corner. It is a model of the loop, not the circuit. The acceptance was 15 dB of PSRR at every frequency at 8 uA and 50 degrees of phase margin at 0 and 8 uA.
+Adaptive bias
+-------------
+
+A 1/120 replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) adds its current into the amplifier's bias diode. At 8 uA it adds about 67 nA to the 20 nA from the reference, so the tail, the buffer and the cascode bias all rise about fourfold, and the ratios that set the offset are kept. At no load it adds under 1 nA, so the quiescent current is unchanged.
+
+The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage. A class-A pull-up of 25 nA can hold only about 60 mV across 2.5 Mohm, so the gate followed the 2 pF at the pull-up's pace and the rail overshot by 190 mV at tt with a 1 Mohm damping resistor. With the replica the pull-up is about four times larger exactly when the load was high.
+
+A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench, but it is slower at the slow corner. At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 3.1 ms at 8 uA, against 1.2 and 2.1 ms without the replica. Start-up at each corner's own supply is not yet a row.
+
+Figures
+-------
+
+From ``signoff sim signoff/regulator.toml loop psrr life --corner tt,slow,fast`` (schematic, the loop and psrr benches at 0 and 8 uA, and at 0.8 uA with ``--at iload=0.8u``):
+
+=========================================  ============  ============  ============
+figure                                     tt            slow          fast
+=========================================  ============  ============  ============
+phase margin, no load (deg)                70.0          74.6          67.6
+phase margin, 0.8 uA (deg)                 70.8          67.7          74.9
+phase margin, 8 uA (deg)                   73.8          70.8          76.3
+unity crossing at 8 uA (kHz)               535           510           525
+least PSRR at 8 uA (dB)                    15.2          14.8          16.1
+frequency of that minimum (MHz)            1.2           1.2           1.2
+least PSRR at 0.8 uA (dB)                  23.8          23.1          25.0
+PSRR from 10 to 100 Hz at 8 uA (dB)        52.3          47.5          54.7
+life, lowest vout (V)                      1.135         1.203         1.059
+life, highest vout (V)                     1.231         1.292         1.169
+life, droop on 0.8 to 8 uA (mV)            65.1          63.2          70.0
+life, overshoot on 8 to 0.8 uA (mV)        33.2          28.1          42.1
+=========================================  ============  ============  ============
+
+The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. The least PSRR at 8 uA now lies near 1.2 MHz, above the loop's crossing, where it is set by how closely the gate follows vin. It is 0.2 dB under the 15 dB aimed for at slow. A larger gate-to-vin capacitor raises it (0.25 pF gave 16.8 dB at slow) but slows the gate on the droop, and the lowest vout at fast then fell to 1.055 V, under the output window.
+
+Choice of the scheme
+--------------------
+
+The compensation was chosen on the transistor loop, psrr and life benches. A linear small-signal deck had been used first and agreed with the transistor loop only after the gate's capacitance to ground (about 80 fF) was added, because that capacitance, not the crossover, sets the rejection near 1 MHz. The deck was dropped.
+
+The local loop formed by the pass device, Cc and the cascode's source conductance is a double integrator above gm_c/(2 pi Cc), and without damping at the gate it crossed near 350 kHz with 33 to 38 degrees at 8 uA. Halving the damping resistor fixes the margin, but every ohm taken from it costs pull-up current on a load release. The schemes below were run on the project's loop, psrr and life decks at tt, slow and fast with the netlists changed as named, outside the project (schematic). The margins cover 0, 0.8 and 8 uA, and the life column gives the lowest and highest vout over the three corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - scheme (deck)
+   * - scheme
      - phase margin (deg)
-     - gain margin (dB)
      - least PSRR at 8 uA (dB)
-   * - Miller, 3 pF from gate to vout
-     - 40.5 to 87.5
-     - 20.1 to 42.6
-     - -0.3 to -0.3
-   * - 3 pF into the output cascode's source
-     - negative
-     - negative
-     - -20.8 to -9.0
-   * - the same, cascode with four extra half-tail shares
-     - 93.7 to 96.3
-     - 8.6 to 12.3
-     - -6.0 to -4.8
-   * - the same, gate damped by 2 Mohm and 2 pF to vin (chosen)
-     - 66.6 to 96.0
-     - 24.0 to 43.2
-     - 16.1 to 16.5
-
-Miller compensation ties the gate to vout and leaves about 0 dB of rejection. Cc into the cascode's source keeps the gate referred to vin, but the cascode's source conductance in series with Cc, the gate capacitance and the load capacitance form a pair of poles whose damping falls with the pass device's gm. The output cascode carries four extra half-tail shares (sunk at casc, sourced into out), and a 2 Mohm rhigh resistor in series with 2 pF from the gate to vin damps the pair of poles and keeps the gate tied to vin at high frequency. A load-tracking tail (a 1% copy of the pass current into the amplifier's bias) stalled the start-up and was removed (see the failure notes).
-
-The transistor loop does not reach the deck's figures at 8 uA. The loop bench (Tian's method, worst margin over every unity crossing) gives 38.3 degrees at a 358 kHz crossover at tt and 32.5 degrees at slow, and the psrr bench's minimum is 7.3 dB at 398 kHz at tt. Why the deck and the circuit differ has not been traced yet, so pm and psrr_wide stand open in the pending list for the loop's rework.
+     - life bench, vout (V)
+   * - 2 Mohm and 2 pF damping, Cc 3 pF, 20 nA buffer (before)
+     - 32.5 to 75.2
+     - 5.2 to 10.8
+     - 1.026 to 1.362
+   * - 1 Mohm and 2 pF, Cc 3 pF, cascode bias from the tail
+     - 59.3 to 80.0
+     - 13.2 to 17.4
+     - 1.011 to 1.455
+   * - 0.5 Mohm and 4 pF, Cc 6 pF
+     - 55.5 to 68.7
+     - 17.1 to 20.2
+     - 1.004 to 1.617
+   * - 1 Mohm and 2 pF, with a 1/160 replica
+     - 60.9 to 83.5
+     - 16.3 to 20.3
+     - 1.021 to 1.350
+   * - 2.5 Mohm and 2 pF, 1/120 replica, 20 nA tail, 40.3 pF (chosen)
+     - 67.6 to 76.3
+     - 14.8 to 16.1
+     - 1.059 to 1.292

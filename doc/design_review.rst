@@ -15,8 +15,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - R1
      - blocks psrr_wide
      - Miller Cc from gate to vout gives about 0 dB of rejection between crossover and gm_pass/C_L
-     - Cc into the ea's output cascode, gate damped to vin, chosen on the linear deck
-     - psrr bench (25 points a decade, frequency of the minimum printed), reduce.py notch test; psrr_wide open in the pending list
+     - Cc into the ea's output cascode, gate damped to vin and tied to it by 0.15 pF, chosen on the transistor benches
+     - psrr bench (25 points a decade, frequency of the minimum printed), reduce.py notch test; psrr_wide row met at tt, slow and fast
    * - R2
      - blocks vout rows, pm
      - the diode stack alone sets fb from its capacitances
@@ -35,12 +35,12 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - R5
      - blocks function rows
      - load-step droop with a slow ea
-     - Cc current buffer pulls the gate on a droop
+     - Cc current buffer pulls the gate on a droop, and a replica of the pass current raises the amplifier's bias with the load
      - life bench at every corner, reduce.py droop tests
    * - R6
      - blocks psrr_band
      - fu too low for 30 dB at 100 Hz
-     - tail and Cc set on the linear deck
+     - tail and Cc set on the transistor loop and psrr benches
      - psrr_band and pm rows
    * - R7
      - lets high-line rows pass
@@ -80,8 +80,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L2
      - blocks pm, psrr_wide and the function rows
      - the Cc node with the pair's branch current forms a high-Q pole pair with the pass device at 60 to 150 kHz
-     - none yet: the loop is reworked in the next piece of work
-     - loop bench takes the worst margin over every unity crossing; pm, psrr_wide and function rows at every corner, open in the pending list
+     - the node carries three branch shares, the gate is damped by 2.5 Mohm and 2 pF, and the adaptive bias drives the damping network on a load release
+     - loop bench takes the worst margin over every unity crossing; pm, psrr_wide and function rows met at tt, slow and fast
    * - L3
      - blocks startup_peak
      - a 0.1 us ramp to 3.0 V at fast with the reference starting only near 1.0 V

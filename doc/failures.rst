@@ -23,7 +23,7 @@ Indirect compensation without damping
    Cc into the cascode's source alone left a resonance between the cascode's source conductance, the gate and the load, with negative phase margin at every corner in the linear deck. An extra current in the output cascode and a damped gate fixed it (see the design notes).
 
 Load-tracking tail and start-up
-   A 1% copy of the pass current into the amplifier's bias turned the amplifier on while the reference was still off. With vref near zero it pulled the gate up against the 12 nA start-up pull-down and held vout near 0.58 V. The copy was removed.
+   A 1% copy of the pass current into the amplifier's bias turned the amplifier on while the reference was still off. With vref near zero it pulled the gate up against the 12 nA start-up pull-down and held vout near 0.58 V. The copy was removed, and later put back at 1/120 (see the damping resistor below), where the start-up completes but takes about 1 ms longer at slow and 1.5 V.
 
 Start-up at 8 uA
    With a scratch stand-in for the reference, start-up at 8 uA stalled near 0.5 V. On the transistor reference the same stall showed at tt, with the rail near 0.4 V for 50 to 100 ms at 8 uA and near 0.55 V for 5 ms at no load. The enable was pulled low by isense alone, and isense flows as soon as the kicked mirror conducts, so the start-up let go near 0.5 V. The reference then fell back towards its zero state, the amplifier was starved, and its current buffer held the gate up against nothing. The release now also needs vout above two gate-source drops (see the design notes).
@@ -64,3 +64,30 @@ Clamp figure from the initial condition
 
 Start-up figures
    The startup bench wrote its trace under the column v(vout), which reduce.py settle does not read, and printed vout_final_v twice, once from meas and once from echo. The column is vout and each figure is printed once.
+
+Damping resistor against a class-A pull-up
+   The gate damping of 2 Mohm and 2 pF left 32.5 to 38.3 degrees at 8 uA and 5 to 11 dB of rejection near 400 kHz. Halving the resistor fixed both, but on a load release the gate must rise about 0.12 V while the 2 pF still holds the old voltage, and the amplifier's 25 nA pull-up could hold only 25 mV across 1 Mohm. The gate then followed the capacitor's slow charge and the rail overshot by 190 mV at tt (420 mV with 0.5 Mohm and 4 pF). A larger class-A buffer (60 nA) moved the overshoot little and shifted the rail at fast. The amplifier's bias now takes a 1/120 replica of the pass current, so its pull-up is large when the load was high, and the resistor is back at 2.5 Mohm.
+
+Cascode bias from diodes to ground
+   Two diodes to ground set the cascodes' gates, and at fast and 70 C they fell further than vref less the pair's gate-source voltage, leaving 22 mV across the pair and the rail 14 mV low. A 1u/40u diode from the cascode line to the tail now sets the drains 0.12 to 0.19 V above the tail at every corner.
+
+Linear deck without the gate's ground capacitance
+   The linear compensation deck gave 16 dB of rejection at 8 uA where the transistor loop gave 7 dB. The deck had no capacitance from the gate to ground, and about 80 fF of wiring and junctions there leaves the gate following vin by only 70% above 1 MHz, which with the loop's peaking set the minimum. The compensation is now chosen on the transistor benches, the deck was dropped, and 0.15 pF from gate to vin was added.
+
+Small pass device with a small damping capacitor
+   A 40u/0.5u pass device, to cut the gate charge on a load step, with 1 pF or less behind the damping resistor oscillated at every corner and at 0 and 8 uA. The pass device stayed at 80u/1u.
+
+Cascode on the buffer's copy
+   The buffer's NMOS copy has its drain near vin less 0.6 V while the sink at casc sits near 0.45 V, which leaves the rail about 4 mV low at fast. A cascode on the copy with its gate on the cascode line deadlocked at start-up (the line is fed from the copy's own mirror), and with its gate on vref the rail ran to vin before the reference started. The copy is left without a cascode.
+
+Phase margin a whole turn off
+   With the replica the loop's phase falls quickly near 50 kHz, and the continuous phase of the loop bench came out 360 degrees off, so the bench printed margins near 420 degrees. The margin is now brought into -180 to 180 degrees, and the sweep has 50 points a decade.
+
+Operating point from part of the nodes
+   With the new amplifier the operating point from nodesets on nine nodes fell into the zero state, or to vout near vin, in about one run in five. Every bench that takes an operating point now sets every named node of the regulator from the state its transient reached.
+
+Timestep too small at fast and 70 C
+   With trtol 1 the dc bench stopped at 91 us of its start-up at fast and 70 C, with a time step too small at node vin. A charge tolerance of 1e-16 C (chgtol) for every run lets it through, and so do reltol 1e-5 or trtol 3.
+
+Life bench not settled at slow
+   At slow the rail still crept by 1.07 mV in the 0.5 ms before the reader dips at 2 ms, over the bench's 1 mV limit, because the start-up from zero at 1.7 V is slower with the replica. The dips now start at 2.5 ms and the load steps at 3.5 ms. The rows still judge the rail from 2 ms on.

@@ -3,32 +3,42 @@
 * bias diode, unit 1u/10u carries 10 nA at tt
 xmb ibias ibias gnd gnd sg13_hv_nmos w=2u l=10u
 
-* tail, half the bias current
-xmt tail ibias gnd gnd sg13_hv_nmos w=1u l=10u
+* tail, the bias current, plus a quarter for the cascode bias diode
+xmt tail ibias gnd gnd sg13_hv_nmos w=2u l=10u
+xmtc tail ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
 
 * input pair, fb on the mirror-diode side so out rises with fb
 * 10u/5u keeps the pair in weak inversion and its offset near 1 mV
 xm1 d1 fb tail gnd sg13_hv_nmos w=10u l=5u
 xm2 casc vref tail gnd sg13_hv_nmos w=10u l=5u
 
-* cascodes, the output side five times wider for its five times larger current
-xm1c dm ncas d1 gnd sg13_hv_nmos w=2u l=2u
-xm2c out ncas casc gnd sg13_hv_nmos w=10u l=2u
+* cascodes at the same low density on both sides, wide so that the bias diode can sit near 80 times their density
+xm1c dm ncas d1 gnd sg13_hv_nmos w=4u l=2u
+xm2c out ncas casc gnd sg13_hv_nmos w=20u l=2u ng=2
 
 * mirror load from vin, long for matching and output resistance
 xmp1 dm dm vin vin sg13_hv_pmos w=2u l=10u
 xmp2 out dm vin vin sg13_hv_pmos w=2u l=10u
 
-* current buffer for the compensation capacitor, four extra half-tail shares through the output cascode
-xmn casc ibias gnd gnd sg13_hv_nmos w=2u l=10u
-xmnp np ibias gnd gnd sg13_hv_nmos w=2u l=10u
-xmpd np np vin vin sg13_hv_pmos w=2u l=10u
-xmps out np vin vin sg13_hv_pmos w=2u l=10u
+* current buffer for the compensation capacitor, three branch shares through the output cascode
+xmn casc ibias gnd gnd sg13_hv_nmos w=3u l=10u
+xmnp np ibias gnd gnd sg13_hv_nmos w=3u l=10u
+xmpd np np vin vin sg13_hv_pmos w=3u l=10u
+xmps out np vin vin sg13_hv_pmos w=3u l=10u
 
-* cascode bias, two wide diodes put ncas near 1 V and casc near 0.5 V
+* cascode bias
+* The diode hangs from the tail, so casc sits UT ln(80), about 110 mV, above the tail at every corner and
+* tracks vref less the pair's gate-source voltage. The 1u/40u diode is four 10 um devices in series.
 xmcb ncas np vin vin sg13_hv_pmos w=0.5u l=10u
-xmd2 ncas ncas nd gnd sg13_hv_nmos w=4u l=1u
-xmd1 nd nd gnd gnd sg13_hv_nmos w=4u l=1u
+xmcd1 ncas ncas nc1 gnd sg13_hv_nmos w=1u l=10u
+xmcd2 nc1 ncas nc2 gnd sg13_hv_nmos w=1u l=10u
+xmcd3 nc2 ncas nc3 gnd sg13_hv_nmos w=1u l=10u
+xmcd4 nc3 ncas tail gnd sg13_hv_nmos w=1u l=10u
+
+* adaptive bias
+* A 1/120 replica of the pass device adds its current to the bias, so at 8 uA the buffer can lift the gate
+* against the damping resistor within a microsecond. At no load it adds about 1 nA.
+xmr ibias out vin vin sg13_hv_pmos w=0.67u l=1u
 
 * estimated wire loads
 cw1 out gnd 10f

@@ -3,19 +3,23 @@
 * pass device, 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V in
 xmp vout gate vin vin sg13_hv_pmos w=80u l=1u ng=8
 
-* output capacitor, four 76u x 76u units, 34.7 pF and 23,100 um2
-xco1 vout gnd cap_cmim w=76u l=76u
-xco2 vout gnd cap_cmim w=76u l=76u
-xco3 vout gnd cap_cmim w=76u l=76u
-xco4 vout gnd cap_cmim w=76u l=76u
+* output capacitor, four 82u x 82u units, 40.3 pF and 26,900 um2
+xco1 vout gnd cap_cmim w=82u l=82u
+xco2 vout gnd cap_cmim w=82u l=82u
+xco3 vout gnd cap_cmim w=82u l=82u
+xco4 vout gnd cap_cmim w=82u l=82u
 
-* compensation capacitor into the ea's cascode source, 3 pF
-xcc vout casc cap_cmim w=44.7u l=44.7u
+* compensation capacitor into the ea's cascode source, 5.2 pF
+xcc vout casc cap_cmim w=58.9u l=58.9u
 
-* gate damping to vin, 2 Mohm and 2 pF
+* gate damping to vin, 2.5 Mohm and 2 pF
 * it damps the pair of poles that the cascode buffer and the load form at 8 uA, and keeps the gate referred to vin
-xrd gate gd gnd rhigh w=0.5u l=676u
+xrd gate gd gnd rhigh w=0.5u l=845u
 xcd gd vin cap_cmim w=36.5u l=36.5u
+
+* gate to vin, 0.15 pF
+* The gate's wiring and junctions to ground would otherwise leave it following vin by only 70% above 1 MHz.
+xcg gate vin cap_cmim w=10u l=10u
 
 * estimated wire loads
 cw1 gate gnd 20f

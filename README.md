@@ -1,6 +1,6 @@
 # bogtag regulator
 
-A nanopower series regulator for the power-management front end of a passive UHF RFID tag on IHP SG13G2. It takes the rectified antenna voltage (vin, 1.5 to 3.0 V) and holds a 1.20 V rail (vout) for the tag's clock, logic and memory from 0 to 70 C, untrimmed. A Vth0 subthreshold reference fed from the rail sets vref near 0.80 V, a nanoamp sg13_hv error amplifier drives a sg13_hv PMOS pass device, and a PMOS divider of ratio 2/3 closes the loop. The loop is compensated through the amplifier's output cascode with a damped gate, so the pass gate stays referred to vin. A shunt limiter holds vin below 3.3 V.
+A nanopower series regulator for the power-management front end of a passive UHF RFID tag on IHP SG13G2. It takes the rectified antenna voltage (vin, 1.5 to 3.0 V) and holds a 1.20 V rail (vout) for the tag's clock, logic and memory from 0 to 70 C, untrimmed. A Vth0 subthreshold reference fed from the rail sets vref near 0.80 V, a nanoamp sg13_hv error amplifier drives a sg13_hv PMOS pass device, and a PMOS divider of ratio 2/3 closes the loop. The loop is compensated through the amplifier's output cascode with a damped gate, so the pass gate stays referred to vin, and a small replica of the pass device raises the amplifier's bias with the load. A shunt limiter holds vin below 3.3 V.
 
 ```
  vin ──┬──────────────┬─────────────────────┬──────────────────────┐
@@ -16,25 +16,31 @@ A nanopower series regulator for the power-management front end of a passive UHF
 
 ## Results
 
-The table holds the whole regulator on the schematic at typical (tt, 2.0 V, 27 C), from one `signoff run signoff/regulator.toml` in CI. The same run's figures at the slow and fast corners are in its `spec/table.md`. Rows that are still open at some corner stand in `signoff/pending`, which `signoff run` prints.
+The table holds the whole regulator on the schematic at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from one `signoff run signoff/regulator.toml` in CI, taken from that run's `spec/values.csv` as the worst value at each corner. Every figure is from the schematic. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
 
-| figure | value at tt | row |
-|---|---|---|
-| output over 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C | 1.190 to 1.196 V | vout_low, vout_high, met |
-| output through the life bench (lowest, highest) | 1.117 V, 1.304 V | function_tt_low, function_tt_high, met |
-| quiescent current, no load | 163 nA | iq, met |
-| PSRR from 10 to 100 Hz, 8 uA | 50.6 dB | psrr_band, met |
-| least PSRR up to 10 MHz, 8 uA | 7.3 dB | psrr_wide, open |
-| phase margin at 0 and 8 uA | 71.6 and 38.3 degrees | pm, open |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA | 0.33 and 0.36 ms | settle, met |
-| rail's peak over the ramp set | 1.330 V | startup_peak, met at tt, open at slow |
-| output sigma, 30 mismatch samples | 44.5 mV | sigma, open |
-| output drift, 0 to 70 C | 36 ppm/C | tc (stretch), met |
-| limiter current at 2.2 V | 0.21 nA | limiter_leak, met |
-| input against a 10 uA source | 2.83 V | clamp, met |
-| divider ratio error from power-up | 0.006% | divider_ratio, met |
+| figure | tt | slow | fast | row |
+|---|---|---|---|---|
+| lowest output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.191 | 1.258 | 1.119 | vout_low, met |
+| highest output, same conditions (V) | 1.198 | 1.265 | 1.128 | vout_high, met |
+| lowest output through the life bench (V) | 1.135 | 1.203 | 1.059 | function_tt_low, function_low, met |
+| highest output through the life bench (V) | 1.231 | 1.292 | 1.169 | function_tt_high, function_high, met |
+| PSRR from 10 to 100 Hz, 8 uA (dB) | 52.3 | 47.5 | 54.7 | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA (dB) | 15.2 | 14.8 | 16.1 | psrr_wide, met |
+| least phase margin, 0 and 8 uA (deg) | 70.0 | 70.8 | 67.6 | pm, met |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.60 | 0.91 | 0.50 | settle, met |
+| output at the end of the start-up, 2.0 V (V) | 1.197 | 1.261 | 1.127 | startup_final, met |
+| rail's peak over the ramp set (V) | 1.318 | 1.442 | 1.162 | startup_peak, open at slow |
+| limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
+| input against a 10 uA source (V) | 2.83 | 3.20 | 2.64 | clamp, met |
+| divider ratio error from power-up (%) | 0.006 | 0.230 | 0.002 | divider_ratio, met |
+| vref from the reference bench (V) | 0.7995 | 0.8422 | 0.7530 | vref_range, met |
+| quiescent current, no load, 2.0 V (nA) | 200 | | | iq, met |
+| quiescent current at 70 C (nA) | | | 288 | iq_hot (stretch), met |
+| output drift, 0 to 70 C (ppm/C) | 48.7 | | | tc (stretch), met |
+| output sigma, 30 mismatch samples, 8 uA (mV) | 51.9 | | | sigma, open |
+| reference current from the rail (nA) | 106.8 | 84.4 | | ref_current, min_load, met |
 
-The reference alone (reference bench, schematic, tt) puts out 0.7996 V and draws 107 nA from the rail. Cout is 34.7 pF of cap_cmim, 23,100 um2.
+Cout is 40.3 pF of cap_cmim, 26,900 um2.
 
 ## Ports
 
