@@ -43,45 +43,54 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch, sunk at casc and sourced into the gate by a matched PMOS copy. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple.
 
 Adaptive bias
 -------------
 
-A 1/120 replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) adds its current into the amplifier's bias diode. At 8 uA it adds about 67 nA to the 20 nA from the reference, so the tail, the buffer and the cascode bias all rise about fourfold, and the ratios that set the offset are kept. At no load it adds under 1 nA, so the quiescent current is unchanged.
+A replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) adds its current into the amplifier's bias diode. Its drain sits lower than the pass device's, so it copies between 1/120 (tt) and 1/100 (slow) of the pass current. At 8 uA it adds about 70 nA to the 20 nA from the reference, so the tail, the buffer and the cascode bias all rise four to six times, and the ratios that set the offset are kept. At no load it adds under 1 nA, so the quiescent current is unchanged.
 
 The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage. A class-A pull-up of 25 nA can hold only about 60 mV across 2.5 Mohm, so the gate followed the 2 pF at the pull-up's pace and the rail overshot by 190 mV at tt with a 1 Mohm damping resistor. With the replica the pull-up is about four times larger exactly when the load was high.
 
-A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench, but it is slower at the slow corner. At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 3.1 ms at 8 uA, against 1.2 and 2.1 ms without the replica. Start-up at each corner's own supply is not yet a row.
+A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench, but it is slow at the slow corner. At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 4.6 ms at 8 uA, so the loop and psrr benches start up for 8 ms and the dc bench holds 6 ms before its sweep. Start-up at each corner's own supply is not yet a row.
+
+In dropout the replica carries microamps. With the buffer's sink mirrored from ibias, as first built, the sink then outran its PMOS copy at 1.5 V and the gate stayed at ground after the input came back from a gap below the rail, with vout latched at vin. The pause bench covers that case (below).
 
 Figures
 -------
 
-From ``signoff sim signoff/regulator.toml loop psrr life --corner tt,slow,fast`` (schematic, the loop and psrr benches at 0 and 8 uA, and at 0.8 uA with ``--at iload=0.8u``):
+From ``signoff sim signoff/regulator.toml loop psrr life pause --corner tt,slow,fast`` (schematic, the loop and psrr benches at 0 and 8 uA, and at 0.8 uA with ``--at iload=0.8u``):
 
 =========================================  ============  ============  ============
 figure                                     tt            slow          fast
 =========================================  ============  ============  ============
-phase margin, no load (deg)                70.0          74.6          67.6
-phase margin, 0.8 uA (deg)                 70.8          67.7          74.9
-phase margin, 8 uA (deg)                   73.8          70.8          76.3
-unity crossing at 8 uA (kHz)               535           510           525
-least PSRR at 8 uA (dB)                    15.2          14.8          16.1
-frequency of that minimum (MHz)            1.2           1.2           1.2
-least PSRR at 0.8 uA (dB)                  23.8          23.1          25.0
-PSRR from 10 to 100 Hz at 8 uA (dB)        52.3          47.5          54.7
-life, lowest vout (V)                      1.135         1.203         1.059
-life, highest vout (V)                     1.231         1.292         1.169
-life, droop on 0.8 to 8 uA (mV)            65.1          63.2          70.0
-life, overshoot on 8 to 0.8 uA (mV)        33.2          28.1          42.1
+phase margin, no load (deg)                69.1          73.8          66.9
+phase margin, 0.8 uA (deg)                 74.3          71.0          78.2
+phase margin, 8 uA (deg)                   76.7          73.5          79.9
+unity crossing at 8 uA (kHz)               460           451           448
+least PSRR at 8 uA (dB)                    14.0          13.8          15.2
+frequency of that minimum (MHz)            1.3           1.3           1.3
+least PSRR at 0.8 uA (dB)                  24.4          23.7          25.5
+PSRR from 10 to 100 Hz at 8 uA (dB)        69.9          66.3          68.3
+life, lowest vout (V)                      1.137         1.203         1.060
+life, highest vout (V)                     1.241         1.299         1.182
+life, droop on 0.8 to 8 uA (mV)            65.6          63.4          73.9
+life, overshoot on 8 to 0.8 uA (mV)        41.0          35.8          50.3
+pause, rail after the gap, 1.5 V (V)       1.198         1.262         1.129
+pause, peak after the gap, 3.0 V (V)       1.88          1.81          1.93
 =========================================  ============  ============  ============
 
-The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. The least PSRR at 8 uA now lies near 1.2 MHz, above the loop's crossing, where it is set by how closely the gate follows vin. It is 0.2 dB under the 15 dB aimed for at slow. A larger gate-to-vin capacitor raises it (0.25 pF gave 16.8 dB at slow) but slows the gate on the droop, and the lowest vout at fast then fell to 1.055 V, under the output window.
+The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. The least PSRR at 8 uA now lies near 1.3 MHz, above the loop's crossing, where it is set by how closely the gate follows vin. It is under the 15 dB aimed for at tt and slow, though above the 12 dB of the specification. A larger gate-to-vin capacitor raises it (0.25 pF gave 16.8 dB at slow on an earlier buffer) but slows the gate on the droop, and the lowest vout at fast then fell to 1.055 V, under the output window.
+
+Pause
+-----
+
+The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``), except at fast and 1.5 V with 8 uA, where the start-up from zero stalls before the gap. During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.34 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
 
 Choice of the scheme
 --------------------
 
-The compensation was chosen on the transistor loop, psrr and life benches. A linear small-signal deck had been used first and agreed with the transistor loop only after the gate's capacitance to ground (about 80 fF) was added, because that capacitance, not the crossover, sets the rejection near 1 MHz. The deck was dropped.
+The compensation was chosen on the transistor loop, psrr and life benches. The linear small-signal deck used first had no capacitance from the gate to ground. A linear model of the same loop, run outside the project, came near the transistor loop at tt and 8 uA (8.7 against 7.3 dB, 41 against 38 degrees) only once about 80 fF from the gate to ground was added, because that capacitance, not the crossover, sets the rejection near 1 MHz. The deck was dropped.
 
 The local loop formed by the pass device, Cc and the cascode's source conductance is a double integrator above gm_c/(2 pi Cc), and without damping at the gate it crossed near 350 kHz with 33 to 38 degrees at 8 uA. Halving the damping resistor fixes the margin, but every ohm taken from it costs pull-up current on a load release. The schemes below were run on the project's loop, psrr and life decks at tt, slow and fast with the netlists changed as named, outside the project (schematic). The margins cover 0, 0.8 and 8 uA, and the life column gives the lowest and highest vout over the three corners.
 
@@ -108,7 +117,11 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 60.9 to 83.5
      - 16.3 to 20.3
      - 1.021 to 1.350
-   * - 2.5 Mohm and 2 pF, 1/120 replica, 20 nA tail, 40.3 pF (chosen)
+   * - 2.5 Mohm and 2 pF, 1/120 replica, 20 nA tail, 40.3 pF, sink mirrored from ibias
      - 67.6 to 76.3
      - 14.8 to 16.1
      - 1.059 to 1.292
+   * - the same, sink mirrored from the PMOS side (chosen)
+     - 66.9 to 79.9
+     - 13.8 to 15.2
+     - 1.060 to 1.299

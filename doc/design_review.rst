@@ -97,6 +97,26 @@ Findings on the plan and on the later changes to the reference and the start-up,
      - a zero-drift stack lands 25 to 40 mV below V0 of its output device
      - k/N = 2/3 kept, vref 0.7996 V reached with a bias current rising about as T^1.9
      - ref bench vref and drift at tt, tc row, sizing.py test against a typed-in stack
+   * - L6
+     - blocks vout rows after an input gap (latch)
+     - a review of the changed loop (adaptive bias, cascode bias from the tail, new compensation), given only the specification and the changed design: an input gap to 1.1 V for 30 us at 1.5 V left vout at 1.498 V for good, because in dropout the replica's microamps made the buffer's sink outrun its PMOS copy
+     - the sink is mirrored from the PMOS side and starves with it
+     - pause bench at tt, slow and fast, 0.8 and 8 uA, returns to 1.5 and 3.0 V; pause_final row
+   * - L7
+     - overstresses the rail
+     - the same review: after a gap the rail follows the returning input (1.92 V at slow on a return to 3.0 V) while the damping capacitor holds the gate near ground
+     - none yet
+     - pause_peak row, open in the pending list
+   * - L8
+     - blocks start-up at the fast, hot, low-supply crossing
+     - the same review: at fast, 70 C and 1.5 V with a load the start-up stalls with vref starved near 0.4 V; it stalls without the replica too
+     - none yet
+     - startup_corner and the crossings, open in the pending list; pause_final at fast, 1.5 V, 8 uA
+   * - L9
+     - may block pm
+     - the same review: the loop broken at fb shows a peak near 1.3 MHz at 8 uA, read as a pole pair with a damping near 0.27 (estimate)
+     - none needed: the loop bench's deck, broken at the pass gate where every loop passes and run outside the project with the resistor and capacitor corners opposite to the MOS corners, gives 55 to 81 degrees at 0, 0.8 and 8 uA
+     - pm row at every corner; the opposite passive corners are a crossing
    * - S3
      - blocks settle and startup_final
      - release by isense alone let go near 0.5 V at tt and the reference fell back, so the rail sat near 0.4 V for up to 100 ms at 8 uA

@@ -91,3 +91,9 @@ Timestep too small at fast and 70 C
 
 Life bench not settled at slow
    At slow the rail still crept by 1.07 mV in the 0.5 ms before the reader dips at 2 ms, over the bench's 1 mV limit, because the start-up from zero at 1.7 V is slower with the replica. The dips now start at 2.5 ms and the load steps at 3.5 ms. The rows still judge the rail from 2 ms on.
+
+Gate latched at ground after an input gap
+   With the buffer's sink mirrored from ibias, an input gap to 1.1 V for 30 us at 1.5 V and 0.8 uA left vout at 1.498 V and 12.5 uA from the input for good (tt, and likewise at slow and at fast on a return to 1.6 or 1.7 V). In dropout the replica carried about 4 uA into the bias, the sink at casc asked for 6.2 uA, and the PMOS copy that sources the gate had no headroom at 1.5 V and gave 2.26 uA, so the gate stayed at ground. The same state was a valid operating point, which some benches found. The sink is now mirrored from the PMOS side, so it starves with its copy, and the pause bench runs the gap at every corner. A 1.5 Mohm resistor in the replica's drain or source also capped the current, but it took the phase margin at 8 uA to 30 to 38 degrees.
+
+Buffer out of balance from the finger width
+   The first buffer mirrored from the PMOS side copied a 3u/10u device with a 1u/10u one on both sides. The narrow-width shift of the threshold left the sink a third stronger than the source, fb 40 mV above vref and the rail at 1.259 V at tt. Every buffer device is now built of 1u fingers, and fb sits within 1 mV of vref at tt, slow and fast.

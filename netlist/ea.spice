@@ -21,10 +21,16 @@ xmp1 dm dm vin vin sg13_hv_pmos w=2u l=10u
 xmp2 out dm vin vin sg13_hv_pmos w=2u l=10u
 
 * current buffer for the compensation capacitor, three branch shares through the output cascode
-xmn casc ibias gnd gnd sg13_hv_nmos w=3u l=10u
+* The sink at casc is mirrored from the PMOS side, so when the PMOS copies run out of headroom in
+* dropout the sink starves with them, and the pull-down cannot hold the gate at ground after an input gap.
+* Every copy is built of 1u fingers, because the narrow-width shift of a 1u device against a 3u one
+* unbalanced the buffer by a third.
 xmnp np ibias gnd gnd sg13_hv_nmos w=3u l=10u
-xmpd np np vin vin sg13_hv_pmos w=3u l=10u
-xmps out np vin vin sg13_hv_pmos w=3u l=10u
+xmpd np np vin vin sg13_hv_pmos w=3u l=10u ng=3
+xmps out np vin vin sg13_hv_pmos w=3u l=10u ng=3
+xmpn nn np vin vin sg13_hv_pmos w=1u l=10u
+xmnd nn nn gnd gnd sg13_hv_nmos w=1u l=10u
+xmn casc nn gnd gnd sg13_hv_nmos w=3u l=10u ng=3
 
 * cascode bias
 * The diode hangs from the tail, so casc sits UT ln(80), about 110 mV, above the tail at every corner and

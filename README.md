@@ -16,28 +16,30 @@ A nanopower series regulator for the power-management front end of a passive UHF
 
 ## Results
 
-The table holds the whole regulator on the schematic at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from one `signoff run signoff/regulator.toml` in CI, taken from that run's `spec/values.csv` as the worst value at each corner. Every figure is from the schematic. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
+The table holds the whole regulator on the schematic at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from one `signoff run signoff/regulator.toml` in CI, taken from that run's `spec/values.csv` as the worst value at each corner. The pause rows gave no value at one point, so they are left out of `values.csv` and their figures are read from the same run's pause logs. Every figure is from the schematic. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
-| lowest output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.191 | 1.258 | 1.119 | vout_low, met |
-| highest output, same conditions (V) | 1.198 | 1.265 | 1.128 | vout_high, met |
-| lowest output through the life bench (V) | 1.135 | 1.203 | 1.059 | function_tt_low, function_low, met |
-| highest output through the life bench (V) | 1.231 | 1.292 | 1.169 | function_tt_high, function_high, met |
-| PSRR from 10 to 100 Hz, 8 uA (dB) | 52.3 | 47.5 | 54.7 | psrr_band, met |
-| least PSRR up to 10 MHz, 8 uA (dB) | 15.2 | 14.8 | 16.1 | psrr_wide, met |
-| least phase margin, 0 and 8 uA (deg) | 70.0 | 70.8 | 67.6 | pm, met |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.60 | 0.91 | 0.50 | settle, met |
-| output at the end of the start-up, 2.0 V (V) | 1.197 | 1.261 | 1.127 | startup_final, met |
-| rail's peak over the ramp set (V) | 1.318 | 1.442 | 1.162 | startup_peak, open at slow |
+| lowest output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.194 | 1.261 | 1.124 | vout_low, met |
+| highest output, same conditions (V) | 1.200 | 1.266 | 1.130 | vout_high, met |
+| lowest output through the life bench (V) | 1.137 | 1.203 | 1.060 | function_tt_low, function_low, met |
+| highest output through the life bench (V) | 1.241 | 1.299 | 1.182 | function_tt_high, function_high, met |
+| PSRR from 10 to 100 Hz, 8 uA (dB) | 69.9 | 66.3 | 68.3 | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA (dB) | 14.0 | 13.8 | 15.2 | psrr_wide, met |
+| least phase margin, 0 and 8 uA (deg) | 69.1 | 73.5 | 66.9 | pm, met |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.62 | 0.94 | 0.50 | settle, met |
+| output at the end of the start-up, 2.0 V (V) | 1.199 | 1.263 | 1.130 | startup_final, met |
+| rail's peak over the ramp set (V) | 1.336 | 1.450 | 1.182 | startup_peak, open at slow |
+| rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.198 | 1.262 | 1.129 (0.8 uA) | pause_final, open at fast, 8 uA |
+| rail's peak after the gap, back to 3.0 V (V) | 1.88 | 1.81 | 1.93 | pause_peak, open |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
 | input against a 10 uA source (V) | 2.83 | 3.20 | 2.64 | clamp, met |
 | divider ratio error from power-up (%) | 0.006 | 0.230 | 0.002 | divider_ratio, met |
 | vref from the reference bench (V) | 0.7995 | 0.8422 | 0.7530 | vref_range, met |
-| quiescent current, no load, 2.0 V (nA) | 200 | | | iq, met |
-| quiescent current at 70 C (nA) | | | 288 | iq_hot (stretch), met |
-| output drift, 0 to 70 C (ppm/C) | 48.7 | | | tc (stretch), met |
-| output sigma, 30 mismatch samples, 8 uA (mV) | 51.9 | | | sigma, open |
+| quiescent current, no load, 2.0 V (nA) | 212 | | | iq, met |
+| quiescent current at 70 C (nA) | | | 304 | iq_hot (stretch), met |
+| output drift, 0 to 70 C (ppm/C) | 51.5 | | | tc (stretch), met |
+| output sigma, 30 mismatch samples, 8 uA (mV) | 51.6 | | | sigma, open |
 | reference current from the rail (nA) | 106.8 | 84.4 | | ref_current, min_load, met |
 
 Cout is 40.3 pF of cap_cmim, 26,900 um2.
