@@ -33,8 +33,8 @@ xmnd nn nn gnd gnd sg13_hv_nmos w=1u l=10u
 xmn casc nn gnd gnd sg13_hv_nmos w=3u l=10u ng=3
 
 * cascode bias
-* The diode hangs from the tail, so casc sits UT ln(80), about 110 mV, above the tail at every corner and
-* tracks vref less the pair's gate-source voltage. The 1u/40u diode is four 10 um devices in series.
+* The diode hangs from the tail, so casc sits a few UT above the tail at every corner and tracks vref less
+* the pair's gate-source voltage. The 1u/40u diode is four 10 um devices in series.
 xmcb ncas np vin vin sg13_hv_pmos w=0.5u l=10u
 xmcd1 ncas ncas nc1 gnd sg13_hv_nmos w=1u l=10u
 xmcd2 nc1 ncas nc2 gnd sg13_hv_nmos w=1u l=10u
