@@ -36,6 +36,8 @@ An enable node is lifted with vin by a 1 pF capacitor, so it follows any input r
 
 The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
 
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.129 to 1.263 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) it stalls in 7, because the amplifier's replica bias acts while the reference is still off (see the failure notes).
+
 Loop
 ----
 
@@ -125,3 +127,9 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 66.9 to 79.9
      - 13.8 to 15.2
      - 1.060 to 1.299
+
+Planted fault
+-------------
+
+``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast.
+
