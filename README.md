@@ -29,6 +29,8 @@ The table holds the whole regulator on the schematic at the tt, slow and fast co
 | least phase margin, 0 and 8 uA (deg) | 69.1 | 73.5 | 66.9 | pm, met |
 | settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.62 | 0.94 | 0.50 | settle, met |
 | output at the end of the start-up, 2.0 V (V) | 1.199 | 1.263 | 1.130 | startup_final, met |
+| output at the end of the start-up, corner's own supply, 0 and 8 uA (V) | 1.199 | 1.263 | 1.129 | startup_corner, met |
+| start-ups that end in the window, 12 mismatch samples, slow, 1.5 V, 8 uA | | 4 of 12 | | startup_mismatch, open |
 | rail's peak over the ramp set (V) | 1.336 | 1.450 | 1.182 | startup_peak, open at slow |
 | rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.198 | 1.262 | 1.129 (0.8 uA) | pause_final, open at fast, 8 uA |
 | rail's peak after the gap, back to 3.0 V (V) | 1.88 | 1.81 | 1.93 | pause_peak, open |
