@@ -45,7 +45,7 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple. The larger tail and buffer raise the regulator's quiescent current to 212 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
@@ -54,7 +54,7 @@ A replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) ad
 
 The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage. A class-A pull-up of 25 nA can hold only about 60 mV across 2.5 Mohm, so the gate followed the 2 pF at the pull-up's pace and the rail overshot by 190 mV at tt with a 1 Mohm damping resistor. With the replica the pull-up is about four times larger exactly when the load was high.
 
-A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench, but it is slow at the slow corner. At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 4.6 ms at 8 uA, so the loop and psrr benches start up for 8 ms and the dc bench holds 6 ms before its sweep. Start-up at each corner's own supply is not yet a row.
+A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench at the three corners, but it is slow at the slow corner, and in mismatch it stalls more often than without the replica (see Start-up above). At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 4.6 ms at 8 uA, so the loop and psrr benches start up for 8 ms and the dc bench holds 6 ms before its sweep.
 
 In dropout the replica carries microamps. With the buffer's sink mirrored from ibias, as first built, the sink then outran its PMOS copy at 1.5 V and the gate stayed at ground after the input came back from a gap below the rail, with vout latched at vin. The pause bench covers that case (below).
 
@@ -94,7 +94,7 @@ Choice of the scheme
 
 The compensation was chosen on the transistor loop, psrr and life benches. The linear small-signal deck used first had no capacitance from the gate to ground. A linear model of the same loop, run outside the project, came near the transistor loop at tt and 8 uA (8.7 against 7.3 dB, 41 against 38 degrees) only once about 80 fF from the gate to ground was added, because that capacitance, not the crossover, sets the rejection near 1 MHz. The deck was dropped.
 
-The local loop formed by the pass device, Cc and the cascode's source conductance is a double integrator above gm_c/(2 pi Cc), and without damping at the gate it crossed near 350 kHz with 33 to 38 degrees at 8 uA. Halving the damping resistor fixes the margin, but every ohm taken from it costs pull-up current on a load release. The schemes below were run on the project's loop, psrr and life decks at tt, slow and fast with the netlists changed as named, outside the project (schematic). The margins cover 0, 0.8 and 8 uA, and the life column gives the lowest and highest vout over the three corners.
+The local loop formed by the pass device, Cc and the cascode's source conductance is a double integrator above gm_c/(2 pi Cc), and with the first damping network (2 Mohm and 2 pF) it crossed near 350 kHz with 33 to 38 degrees at 8 uA. Halving the damping resistor fixes the margin, but every ohm taken from it costs pull-up current on a load release. The schemes below were run on the project's loop, psrr and life decks at tt, slow and fast with the netlists changed as named, outside the project (schematic). The margins cover 0, 0.8 and 8 uA, and the life column gives the lowest and highest vout over the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - least PSRR at 8 uA (dB)
      - life bench, vout (V)
    * - 2 Mohm and 2 pF damping, Cc 3 pF, 20 nA buffer (before)
-     - 32.5 to 75.2
+     - 32.5 to 82.9
      - 5.2 to 10.8
      - 1.026 to 1.362
    * - 1 Mohm and 2 pF, Cc 3 pF, cascode bias from the tail

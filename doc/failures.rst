@@ -96,7 +96,7 @@ Gate latched at ground after an input gap
    With the buffer's sink mirrored from ibias, an input gap to 1.1 V for 30 us at 1.5 V and 0.8 uA left vout at 1.498 V and 12.5 uA from the input for good (tt, and likewise at slow and at fast on a return to 1.6 or 1.7 V). In dropout the replica carried about 4 uA into the bias, the sink at casc asked for 6.2 uA, and the PMOS copy that sources the gate had no headroom at 1.5 V and gave 2.26 uA, so the gate stayed at ground. The same state was a valid operating point, which some benches found. The sink is now mirrored from the PMOS side, so it starves with its copy, and the pause bench runs the gap at every corner. A 1.5 Mohm resistor in the replica's drain or source also capped the current, but it took the phase margin at 8 uA to 30 to 38 degrees.
 
 Buffer out of balance from the finger width
-   The first buffer mirrored from the PMOS side copied a 3u/10u device with a 1u/10u one on both sides. The narrow-width shift of the threshold left the sink a third stronger than the source, fb 40 mV above vref and the rail at 1.259 V at tt. Every buffer device is now built of 1u fingers, and fb sits within 1 mV of vref at tt, slow and fast.
+   The first buffer mirrored from the PMOS side copied a 3u/10u device with a 1u/10u one on both sides. The narrow-width shift of the threshold left the sink a third stronger than the source, fb 40 mV above vref and the rail at 1.259 V at tt. Every buffer device is now built of 1u fingers, and fb sits within 1.5 mV of vref at tt, slow and fast, 0 and 8 uA.
 
 Start-up in mismatch with the replica bias
    In 12 seeded mismatch samples at slow, 1.5 V and 8 uA, 7 start-ups stalled near 0.48 V and fell back towards zero over 200 ms, against 2 of 12 with the replica removed. While the reference is still off, the replica biases the amplifier from the pass current, and with vref near zero the amplifier pulls the gate up against the start-up's weak pull-down. Not fixed yet; the startup_mismatch row stands open.
