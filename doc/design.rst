@@ -10,24 +10,26 @@ The reference puts out the NMOS threshold voltage extrapolated to 0 K, after Uen
 
 The added devices (xma, xmc, xme) are single 1.1u/2u units at an inversion coefficient near 0.1. Each subtracted device (xmb, xmd) is 17 units at a third of the current, so each pair has a width ratio of 17 and a current ratio of 3 (K = 51), and no ratio in the reference exceeds 30. The pairs add the PTAT voltage that cancels the fall of the added gate-source voltages. The stack sits on the common substrate, and xmb with xmc and xmd with xme share their sources, so most of the body effect cancels within each pair. Cascodes with their gates on vref hold the subtracted devices' drains near 0.35 V against the rail. The copies ibias (20 nA into the amplifier's bias diode) and isense (5 nA into the start-up's hv NMOS diode) are PMOS fingers of the same mirror.
 
-``scripts/sizing.py`` predicts the stack from the kit's fit (``scripts/vthfit.json``, made by ``scripts/vthfit.py``) at each device's own inversion level. For these sizes it predicts 0.7959 V with every bulk at its source and 0.8088 V on the common substrate, where zero drift would ask for a second pair of K = 84. The transistor stack on the common substrate reaches near-zero drift with both pairs at K = 51 and 0.7996 V, because the bias current rises about as T^1.9 (total reference current 87.6, 106.8 and 135.7 nA at 0, 27 and 70 C, tt), faster than the T^1.2 of I_spec at this length. The pair ratio was set by runs of the reference alone at vdd 1.2 V, tt, with both pairs swept over 10, 14, 17, 20, 24 and 30 units. Of these, 17 gave the least drift and the vref nearest 0.80 V.
+``scripts/sizing.py`` predicts the stack from the kit's fit (``scripts/vthfit.json``, made by ``scripts/vthfit.py``) at each device's own inversion level. For these sizes it predicts 0.7959 V with every bulk at its source and 0.8088 V on the common substrate, where zero drift would ask for a second pair of K = 84. With 2 um sinks the transistor stack on the common substrate reached near-zero drift (41 ppm/C at tt) with both pairs at K = 51 and 0.7996 V, because the bias current rises about as T^1.9, faster than the T^1.2 of I_spec at this length. The pair ratio was set then by runs of the reference alone at vdd 1.2 V, tt, with both pairs swept over 10, 14, 17, 20, 24 and 30 units. Of these, 17 gave the least drift and the vref nearest 0.80 V. The sinks are now 10 um long for matching (below), which raised the drift to 98 ppm/C at tt.
 
 Figures from the reference bench (schematic, ``signoff sim signoff/regulator.toml ref --corner C``), with vdd = 1.2 V from zero:
 
 =====================================  ============  ============  ============
 figure                                 tt            slow          fast
 =====================================  ============  ============  ============
-vref (V)                               0.7996        0.8422        0.7531
-vref at 0 C (V)                        0.7975        0.8422        0.7506
-vref at 70 C (V)                       0.7992        0.8433        0.7531
-drift, box over 0 to 70 C (ppm/C)      41            33            51
-current from vdd (nA)                  106.8         84.4          141.6
-ibias (nA)                             19.6          15.5          25.9
-isense (nA)                            4.9           3.9           6.5
-vref over vdd 1.056 to 1.344 V (mV)    0.72          0.74          0.72
+vref (V)                               0.8003        0.8407        0.7568
+vref at 0 C (V)                        0.7968        0.8407        0.7507
+vref at 70 C (V)                       0.8023        0.8456        0.7568
+drift, box over 0 to 70 C (ppm/C)      98            82            115
+current from vdd (nA)                  111.1         86.9          148.9
+ibias (nA)                             20.4          16.0          27.3
+isense (nA)                            5.1           4.0           6.8
+vref over vdd 1.056 to 1.344 V (mV)    0.36          0.38          0.36
 =====================================  ============  ============  ============
 
-vref moves by 5.3% at the slow corner and 5.8% at the fast one, the kit's own spread of the threshold voltage, and this is the largest term of the output's accuracy over corners. The reference does not start by itself from zero (vref stays near 19 mV without the kick), so the start-up must kick it.
+vref moves by 5.1% at the slow corner and 5.4% at the fast one, the kit's own spread of the threshold voltage, and this is the largest term of the output's accuracy over corners. The reference does not start by itself from zero (vref stays near 19 mV without the kick), so the start-up must kick it.
+
+Each subtracted device (xmb, xmd) carries only the 5 nA that its sink (20 nA) leaves after the added device's 15 nA, so a sink's error counts four times in its current, and with 2 um sinks the rail's mismatch sigma was 51.6 mV. Runs of the startup bench's mismatch samples outside the project, with the mismatch switched off in all but some devices, put 27.5 mV of it in the self-biased pair (xmn1, xmn2), 28.9 mV in the sinks (xs1, xs2), 14.5 mV in the stack and 5.3 mV in the amplifier. The pair and the sinks are now 10 um long, five times the area, and the sinks 1.3% narrower (7.9u) to put vref back near 0.80 V. The 30-sample sigma at tt and 8 uA is 24.4 mV (``sigma``).
 
 Start-up
 --------

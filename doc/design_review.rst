@@ -95,7 +95,7 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L5
      - moves vout 3 to 5% off 1.20 V
      - a zero-drift stack lands 25 to 40 mV below V0 of its output device
-     - k/N = 2/3 kept, vref 0.7996 V reached with a bias current rising about as T^1.9
+     - k/N = 2/3 kept, vref near 0.80 V reached with a bias current rising about as T^1.9
      - ref bench vref and drift at tt, tc row, sizing.py test against a typed-in stack
    * - L6
      - blocks vout rows after an input gap (latch)

@@ -7,10 +7,10 @@ xmp1 n1 kick vdd vdd sg13_hv_pmos w=6u l=10u ng=3
 xmp2 kick kick vdd vdd sg13_hv_pmos w=6u l=10u ng=3
 
 * self-biased current source, rising with temperature to hold the stack's inversion level
-* three 5 nA fingers, the gate line also drives the sinks
-xmn1 n1 n1 gnd gnd sg13_hv_nmos w=6u l=2u ng=3
+* three 5 nA fingers, the gate line also drives the sinks, 10 um long for the sinks' matching
+xmn1 n1 n1 gnd gnd sg13_hv_nmos w=6u l=10u ng=3
 * eight copies of xmn1 put about vt ln 8 (55 mV) across the degeneration
-xmn2 kick n1 x0 gnd sg13_hv_nmos w=48u l=2u ng=24
+xmn2 kick n1 x0 gnd sg13_hv_nmos w=48u l=10u ng=24
 * triode degeneration with its gate on vref rather than vdd, so the current does not follow the rail
 xmr0 x0 vref x1 gnd sg13_hv_nmos w=0.3u l=10u
 * second half of the 20 um degeneration
@@ -28,13 +28,15 @@ xpc v3 kick vdd vdd sg13_hv_pmos w=6u l=10u ng=3
 * shares s1 with xmb so their body effects cancel
 xmc v3 v3 s1 gnd sg13_hv_nmos w=1.1u l=2u
 * four 5 nA fingers sink xmc and xmb
-xs1 s1 n1 gnd gnd sg13_hv_nmos w=8u l=2u ng=4
+* xmb takes only the 5 nA left over from xmc's 15 nA, so a sink error counts four times in it.
+* The sinks and their gate line are 10 um long for matching, and 7.9u wide to put vref back at 0.80 V.
+xs1 s1 n1 gnd gnd sg13_hv_nmos w=7.9u l=10u ng=4
 xkd vdd vref dd gnd sg13_hv_nmos w=80u l=0.5u ng=8
 * second ptat pair, same as xmb
 xmd dd v3 s2 gnd sg13_hv_nmos w=18.7u l=2u ng=17
 xpe vref kick vdd vdd sg13_hv_pmos w=6u l=10u ng=3
 xme vref vref s2 gnd sg13_hv_nmos w=1.1u l=2u
-xs2 s2 n1 gnd gnd sg13_hv_nmos w=8u l=2u ng=4
+xs2 s2 n1 gnd gnd sg13_hv_nmos w=7.9u l=10u ng=4
 
 * outputs
 * four 5 nA fingers give 20 nA to the error amplifier
