@@ -38,7 +38,7 @@ An enable node is lifted with vin by a 1 pF capacitor, so it follows any input r
 
 The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
 
-The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.129 to 1.263 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) it stalls in 7, because the amplifier's replica bias acts while the reference is still off (see the failure notes).
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.135 to 1.260 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) it stalls in 7, because the amplifier's replica bias acts while the reference is still off (see the failure notes).
 
 Loop
 ----
@@ -47,7 +47,7 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple. The larger tail and buffer raise the regulator's quiescent current to 212 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple. The larger tail and buffer raise the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
@@ -63,24 +63,24 @@ In dropout the replica carries microamps. With the buffer's sink mirrored from i
 Figures
 -------
 
-From ``signoff sim signoff/regulator.toml loop psrr life pause --corner tt,slow,fast`` (schematic, the loop and psrr benches at 0 and 8 uA, and at 0.8 uA with ``--at iload=0.8u``):
+From ``signoff run signoff/regulator.toml`` (schematic, the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u``:
 
 =========================================  ============  ============  ============
 figure                                     tt            slow          fast
 =========================================  ============  ============  ============
-phase margin, no load (deg)                69.1          73.8          66.9
-phase margin, 0.8 uA (deg)                 74.3          71.0          78.2
-phase margin, 8 uA (deg)                   76.7          73.5          79.9
-unity crossing at 8 uA (kHz)               460           451           448
-least PSRR at 8 uA (dB)                    14.0          13.8          15.2
+phase margin, no load (deg)                69.6          74.2          67.4
+phase margin, 0.8 uA (deg)                 74.2          71.0          78.3
+phase margin, 8 uA (deg)                   76.7          73.5          79.8
+unity crossing at 8 uA (kHz)               463           453           452
+least PSRR at 8 uA (dB)                    14.1          13.8          15.2
 frequency of that minimum (MHz)            1.3           1.3           1.3
 least PSRR at 0.8 uA (dB)                  24.4          23.7          25.5
-PSRR from 10 to 100 Hz at 8 uA (dB)        69.9          66.3          68.3
-life, lowest vout (V)                      1.137         1.203         1.060
-life, highest vout (V)                     1.241         1.299         1.182
-life, droop on 0.8 to 8 uA (mV)            65.6          63.4          73.9
-life, overshoot on 8 to 0.8 uA (mV)        41.0          35.8          50.3
-pause, rail after the gap, 1.5 V (V)       1.198         1.262         1.129
+PSRR from 10 to 100 Hz at 8 uA (dB)        69.9          66.3          68.4
+life, lowest vout (V)                      1.139         1.201         1.067
+life, highest vout (V)                     1.241         1.297         1.186
+life, droop on 0.8 to 8 uA (mV)            65.1          63.0          73.0
+life, overshoot on 8 to 0.8 uA (mV)        40.4          35.5          49.1
+pause, rail after the gap, 1.5 V (V)       1.200         1.260         1.135
 pause, peak after the gap, 3.0 V (V)       1.88          1.81          1.93
 =========================================  ============  ============  ============
 
@@ -89,7 +89,7 @@ The life bench's load step falls on the falling edge of a reader dip, so each dr
 Pause
 -----
 
-The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``), except at fast and 1.5 V with 8 uA, where the start-up from zero stalls before the gap. During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.34 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
+The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``), except at fast and 1.5 V with 8 uA, where the start-up from zero stalls before the gap. During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.45 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
 
 Choice of the scheme
 --------------------
@@ -125,7 +125,7 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 67.6 to 76.3
      - 14.8 to 16.1
      - 1.059 to 1.292
-   * - the same, sink mirrored from the PMOS side (chosen)
+   * - the same, sink mirrored from the PMOS side (chosen, with the 2 um reference sinks)
      - 66.9 to 79.9
      - 13.8 to 15.2
      - 1.060 to 1.299

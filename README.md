@@ -20,29 +20,29 @@ The table holds the whole regulator on the schematic at the tt, slow and fast co
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
-| lowest output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.194 | 1.261 | 1.124 | vout_low, met |
-| highest output, same conditions (V) | 1.200 | 1.266 | 1.130 | vout_high, met |
-| lowest output through the life bench (V) | 1.137 | 1.203 | 1.060 | function_tt_low, function_low, met |
-| highest output through the life bench (V) | 1.241 | 1.299 | 1.182 | function_tt_high, function_high, met |
-| PSRR from 10 to 100 Hz, 8 uA (dB) | 69.9 | 66.3 | 68.3 | psrr_band, met |
-| least PSRR up to 10 MHz, 8 uA (dB) | 14.0 | 13.8 | 15.2 | psrr_wide, met |
-| least phase margin, 0 and 8 uA (deg) | 69.1 | 73.5 | 66.9 | pm, met |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.62 | 0.94 | 0.50 | settle, met |
-| output at the end of the start-up, 2.0 V (V) | 1.199 | 1.263 | 1.130 | startup_final, met |
-| output at the end of the start-up, corner's own supply, 0 and 8 uA (V) | 1.199 | 1.263 | 1.129 | startup_corner, met |
-| start-ups that end in the window, 12 mismatch samples, slow, 1.5 V, 8 uA | | 4 of 12 | | startup_mismatch, open |
-| rail's peak over the ramp set (V) | 1.336 | 1.450 | 1.182 | startup_peak, open at slow |
-| rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.198 | 1.262 | 1.129 (0.8 uA) | pause_final, open at fast, 8 uA |
+| lowest output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.193 | 1.259 | 1.124 | vout_low, met |
+| highest output, same conditions (V) | 1.204 | 1.269 | 1.136 | vout_high, met |
+| lowest output through the life bench (V) | 1.139 | 1.201 | 1.067 | function_tt_low, function_low, met |
+| highest output through the life bench (V) | 1.241 | 1.297 | 1.186 | function_tt_high, function_high, met |
+| PSRR from 10 to 100 Hz, 8 uA (dB) | 69.9 | 66.3 | 68.4 | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA (dB) | 14.1 | 13.8 | 15.2 | psrr_wide, met |
+| least phase margin, 0 and 8 uA (deg) | 69.6 | 73.5 | 67.4 | pm, met |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.62 | 0.91 | 0.50 | settle, met |
+| output at the end of the start-up, 2.0 V (V) | 1.199 to 1.200 | 1.260 | 1.135 | startup_final, met |
+| output at the end of the start-up, corner's own supply, 0 and 8 uA (V) | 1.199 to 1.200 | 1.259 to 1.260 | 1.135 to 1.136 | startup_corner, met |
+| start-ups that end in the window, 12 mismatch samples, slow, 1.5 V, 8 uA | | 5 of 12 | | startup_mismatch, open |
+| rail's peak over the ramp set (V) | 1.328 | 1.449 | 1.149 | startup_peak, open at slow |
+| rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.199 to 1.200 | 1.259 to 1.260 | 1.135 (0.8 uA) | pause_final, open at fast, 8 uA |
 | rail's peak after the gap, back to 3.0 V (V) | 1.88 | 1.81 | 1.93 | pause_peak, open |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
 | input against a 10 uA source (V) | 2.83 | 3.20 | 2.64 | clamp, met |
 | divider ratio error from power-up (%) | 0.006 | 0.230 | 0.002 | divider_ratio, met |
-| vref from the reference bench (V) | 0.7995 | 0.8422 | 0.7530 | vref_range, met |
-| quiescent current, no load, 2.0 V (nA) | 212 | | | iq, met |
-| quiescent current at 70 C (nA) | | | 304 | iq_hot (stretch), met |
-| output drift, 0 to 70 C (ppm/C) | 51.5 | | | tc (stretch), met |
-| output sigma, 30 mismatch samples, 8 uA (mV) | 51.6 | | | sigma, open |
-| reference current from the rail (nA) | 106.8 | 84.4 | | ref_current, min_load, met |
+| vref from the reference bench (V) | 0.8003 | 0.8407 | 0.7568 | vref_range, met |
+| quiescent current, no load, 2.0 V (nA) | 220 | | | iq, met |
+| quiescent current at 70 C (nA) | | | 320 | iq_hot (stretch), met |
+| output drift, 0 to 70 C (ppm/C) | 110 | | | tc (stretch), met |
+| output sigma, 30 mismatch samples, 8 uA (mV) | 24.4 | | | sigma, met |
+| reference current from the rail (nA) | 111.1 | 86.9 | | ref_current, min_load, met |
 
 Cout is 40.3 pF of cap_cmim, 26,900 um2.
 
