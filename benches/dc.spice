@@ -2,7 +2,7 @@ output over the input range, from a slow transient after start-up
 .include ../netlist/core.spice
 .include ../netlist/regulator.spice
 .include parts.spice
-.param iload=0 tsweep=6m window=0.5m
+.param iload=0 tsweep=4m window=0.5m
 .param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
 .param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
 .param ns_ea_tail=0 ns_ea_d1=0 ns_ea_dm=0 ns_ea_ncas=0 ns_ea_np=0 ns_ea_nc1=0 ns_ea_nc2=0 ns_ea_nc3=0

@@ -1,7 +1,7 @@
 loop gain by Tian's method, the loop opened at the pass gate
 .include ../netlist/core.spice
 .include parts.spice
-.param iload=0 tstart=8m window=1m
+.param iload=0 tstart=5m window=1m
 .param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
 .param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
 .param ns_ea_tail=0 ns_ea_d1=0 ns_ea_dm=0 ns_ea_ncas=0 ns_ea_np=0 ns_ea_nc1=0 ns_ea_nc2=0 ns_ea_nc3=0

@@ -2,7 +2,7 @@ reader pause: the input falls below the rail and comes back
 .include ../netlist/core.spice
 .include ../netlist/regulator.spice
 .include parts.spice
-.param iload=0.8u vlow=1.1 tpause=6m tgap=30u tedge=1u tstop=8m window=0.5m
+.param iload=0.8u vlow=1.1 tpause=4m tgap=30u tedge=1u tstop=6m window=0.5m
 .csparam tpause={tpause}
 .csparam tgap={tgap}
 .csparam tedge={tedge}

@@ -34,11 +34,11 @@ Each subtracted device (xmb, xmd) carries only the 5 nA that its sink (20 nA) le
 Start-up
 --------
 
-An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a weak mirror (xms1) and pulls the reference's kick line low through a current-limited mirror (xmkl). The gate pull-down is weaker than the amplifier's pull-up, so the amplifier holds the rail once it is biased. The kick is limited to about the reference's own current, so while kicked the reference puts out close to its working vref and the amplifier already regulates near 1.2 V, which bounds the overshoot.
+An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a mirror (xms1) and pulls the reference's kick line low through a current-limited mirror (xmkl). The amplifier is biased from a replica of the pass current (see Adaptive bias) even before the reference runs, and xms1 is sized so that its pull-up cannot then hold the gate against the start-up. The kick is limited to about the reference's own current, so while kicked the reference puts out close to its working vref and the amplifier already regulates near 1.2 V, which bounds the overshoot.
 
 The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
 
-The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.135 to 1.260 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) it stalls in 7, because the amplifier's replica bias acts while the reference is still off (see the failure notes).
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.135 to 1.260 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) every start-up ends in the window (1.205 to 1.316 V). With a 0.3u gate pull-down 7 of the 12 stalled (see the failure notes).
 
 Loop
 ----
@@ -56,7 +56,7 @@ A replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) ad
 
 The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage. A class-A pull-up of 25 nA can hold only about 60 mV across 2.5 Mohm, so the gate followed the 2 pF at the pull-up's pace and the rail overshot by 190 mV at tt with a 1 Mohm damping resistor. With the replica the pull-up is about four times larger exactly when the load was high.
 
-A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 the start-up completes in every bench at the three corners, but it is slow at the slow corner, and in mismatch it stalls more often than without the replica (see Start-up above). At slow and 1.5 V the loop bench's own start-up comes within 2% of its end value after 2.0 ms at no load and 4.6 ms at 8 uA, so the loop and psrr benches start up for 8 ms and the dc bench holds 6 ms before its sweep.
+A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 it still biases the amplifier before the reference runs, and the start-up's gate pull-down was widened to overcome it (see Start-up above). At slow and 1.5 V the loop bench's own start-up now comes within 2% of its end value after 0.57 ms at no load and 0.70 ms at 8 uA.
 
 In dropout the replica carries microamps. With the buffer's sink mirrored from ibias, as first built, the sink then outran its PMOS copy at 1.5 V and the gate stayed at ground after the input came back from a gap below the rail, with vout latched at vin. The pause bench covers that case (below).
 
@@ -80,7 +80,7 @@ life, lowest vout (V)                      1.139         1.201         1.067
 life, highest vout (V)                     1.241         1.297         1.186
 life, droop on 0.8 to 8 uA (mV)            65.1          63.0          73.0
 life, overshoot on 8 to 0.8 uA (mV)        40.4          35.5          49.1
-pause, rail after the gap, 1.5 V (V)       1.200         1.260         1.135
+pause, rail after the gap, 1.5 V (V)       1.199         1.259         1.135
 pause, peak after the gap, 3.0 V (V)       1.88          1.81          1.93
 =========================================  ============  ============  ============
 
@@ -89,7 +89,7 @@ The life bench's load step falls on the falling edge of a reader dip, so each dr
 Pause
 -----
 
-The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``), except at fast and 1.5 V with 8 uA, where the start-up from zero stalls before the gap. During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.45 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
+The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``). During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.45 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
 
 Choice of the scheme
 --------------------

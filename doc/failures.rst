@@ -99,7 +99,7 @@ Buffer out of balance from the finger width
    The first buffer mirrored from the PMOS side copied a 3u/10u device with a 1u/10u one on both sides. The narrow-width shift of the threshold left the sink a third stronger than the source, fb 40 mV above vref and the rail at 1.259 V at tt. Every buffer device is now built of 1u fingers, and fb sits within 1.5 mV of vref at tt, slow and fast, 0 and 8 uA.
 
 Start-up in mismatch with the replica bias
-   In 12 seeded mismatch samples at slow, 1.5 V and 8 uA, 7 start-ups stalled near 0.48 V and fell back towards zero over 200 ms, against 2 of 12 with the replica removed. While the reference is still off, the replica biases the amplifier from the pass current, and with vref near zero the amplifier pulls the gate up against the start-up's weak pull-down. A PMOS in the replica's drain with its gate on the buffer's diode node caps the replica at a few times the reference's own bias and shuts it off while the reference is off. It left 1 of the 12 samples stalled (the same sample stalls without the replica), but the phase margin at 8 uA fell to 24 to 37 degrees and the least PSRR to 9 to 13 dB (runs of the loop and psrr decks outside the project), so it was not kept. Not fixed yet; the startup_mismatch row stands open.
+   In 12 seeded mismatch samples at slow, 1.5 V and 8 uA, 7 start-ups stalled near 0.48 V and fell back towards zero over 200 ms, against 2 of 12 with the replica removed. While the reference is still off, the replica biases the amplifier from the pass current, and with vref near zero the amplifier pulls the gate up against the start-up's weak pull-down. A PMOS in the replica's drain with its gate on the buffer's diode node caps the replica at a few times the reference's own bias and shuts it off while the reference is off. It left 1 of the 12 samples stalled (the same sample stalls without the replica), but the phase margin at 8 uA fell to 24 to 37 degrees and the least PSRR to 9 to 13 dB (runs of the loop and psrr decks outside the project), so it was not kept. The start-up's gate pull-down (xms1) went from 0.3u to 1u wide instead, and all 12 samples start. 2u started them too, but it brought the rail near 0.5 V before the reference was ready, the start-up let go early, and a 1 ms ramp to 2.0 V at fast took 3.1 ms to settle.
 
 Sigma from the reference's sinks
    The 30-sample sigma of the rail was 51.6 mV against the 36 mV limit, 49.8 mV of it from the reference. Each subtracted stack device carries the difference of a 20 nA sink and a 15 nA copy, so the sinks' errors and those of the self-biased pair that sets their gate count four times. The pair and the sinks went from 2 um to 10 um long, and the sigma fell to 24.4 mV. Their longer channel moved vref down by 5 to 7 mV and the drift up from 41 to 98 ppm/C at tt, and the sinks were narrowed by 1.3% to bring vref back.

@@ -22,8 +22,9 @@ xmvd ed ed ev gnd sg13_hv_nmos w=80u l=1u ng=8
 xms2 ev isense gnd gnd sg13_hv_nmos w=4u l=2u
 
 * gate pull-down
-* weaker than the error amplifier's pull-up, so the amplifier holds the rail once biased
-xms1 gate nbs gnd gnd sg13_hv_nmos w=0.3u l=2u
+* 1u wide, so the amplifier, biased by the pass replica before the reference runs, cannot hold the gate up
+* against it; after release the chain carries no current
+xms1 gate nbs gnd gnd sg13_hv_nmos w=1u l=2u
 
 * kick
 * limited to about the reference's own current, so the amplifier regulates near vref while kicked

@@ -16,7 +16,7 @@ A nanopower series regulator for the power-management front end of a passive UHF
 
 ## Results
 
-The table holds the whole regulator on the schematic at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from one `signoff run signoff/regulator.toml` in CI, taken from that run's `spec/values.csv` as the worst value at each corner. The pause rows gave no value at one point, so they are left out of `values.csv` and their figures are read from the same run's pause logs. Every figure is from the schematic. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
+The table holds the whole regulator on the schematic at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from one `signoff run signoff/regulator.toml` in CI, taken from that run's `spec/values.csv` as the worst value at each corner. Every figure is from the schematic. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
@@ -27,12 +27,12 @@ The table holds the whole regulator on the schematic at the tt, slow and fast co
 | PSRR from 10 to 100 Hz, 8 uA (dB) | 69.9 | 66.3 | 68.4 | psrr_band, met |
 | least PSRR up to 10 MHz, 8 uA (dB) | 14.1 | 13.8 | 15.2 | psrr_wide, met |
 | least phase margin, 0 and 8 uA (deg) | 69.6 | 73.5 | 67.4 | pm, met |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.62 | 0.91 | 0.50 | settle, met |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.22 | 0.27 | 0.23 | settle, met |
 | output at the end of the start-up, 2.0 V (V) | 1.199 to 1.200 | 1.260 | 1.135 | startup_final, met |
 | output at the end of the start-up, corner's own supply, 0 and 8 uA (V) | 1.199 to 1.200 | 1.259 to 1.260 | 1.135 to 1.136 | startup_corner, met |
-| start-ups that end in the window, 12 mismatch samples, slow, 1.5 V, 8 uA | | 5 of 12 | | startup_mismatch, open |
-| rail's peak over the ramp set (V) | 1.328 | 1.449 | 1.149 | startup_peak, open at slow |
-| rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.199 to 1.200 | 1.259 to 1.260 | 1.135 (0.8 uA) | pause_final, open at fast, 8 uA |
+| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 1.205 to 1.316 | | startup_mismatch, met |
+| rail's peak over the ramp set (V) | 1.329 | 1.454 | 1.142 | startup_peak, open at slow |
+| rail after a 30 us gap to 1.1 V, back to 1.5 V (V) | 1.199 to 1.200 | 1.259 to 1.260 | 1.135 | pause_final, met |
 | rail's peak after the gap, back to 3.0 V (V) | 1.88 | 1.81 | 1.93 | pause_peak, open |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
 | input against a 10 uA source (V) | 2.83 | 3.20 | 2.64 | clamp, met |
