@@ -105,5 +105,5 @@ Sigma from the reference's sinks
    The 30-sample sigma of the rail was 51.6 mV against the 36 mV limit, 49.8 mV of it from the reference. Each subtracted stack device carries the difference of a 20 nA sink and a 15 nA copy, so the sinks' errors and those of the self-biased pair that sets their gate count four times. The pair and the sinks went from 2 um to 10 um long, and the sigma fell to 24.4 mV. Their longer channel moved vref down by 5 to 7 mV and the drift up from 41 to 98 ppm/C at tt, and the sinks were narrowed by 1.3% to bring vref back.
 
 Narrower kick against the rail's peak
-   The rail peaks at 1.454 V at slow on a 0.1 us ramp to 3.0 V, because the kick current grows with vin and the kicked reference holds vref above its working value until the release. A kick mirror of 1u/2u instead of 2u/2u lowered the peak to 1.403 V, still over 1.344 V, and 0.5u/2u left the start-up at fast and 2.0 V with no load taking 16 ms. The kick stays at 2u/2u and startup_peak stands open.
+   The rail peaks at 1.454 V at slow on a 0.1 us ramp to 3.0 V, because the kick current grows with vin and the kicked reference holds vref above its working value until the release. A kick mirror of 1u/2u instead of 2u/2u lowered the peak to 1.403 V, still over 1.344 V, and left the start-up at fast, 1.5 V and 0.8 uA still moving 4 ms after the ramp. 0.5u/2u left the start-up at fast and 2.0 V with no load taking 16 ms. The kick stays at 2u/2u and startup_peak stands open.
 
