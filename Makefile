@@ -1,6 +1,6 @@
 CONFIG := signoff/regulator.toml
 
-.PHONY: all typical test clean
+.PHONY: all typical layout test clean
 
 all: typical
 
@@ -14,6 +14,12 @@ typical:
 		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# the core's leaf cells from layout/core.tcl, as build/layout/LEAF.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
 
 test:
 	python3 -m pytest -q tests

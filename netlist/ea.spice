@@ -46,10 +46,4 @@ xmcd4 nc3 ncas tail gnd sg13_hv_nmos w=1u l=10u
 * against the damping resistor within a microsecond. At no load it adds about 1 nA.
 xmr ibias out vin vin sg13_hv_pmos w=0.67u l=1u
 
-* estimated wire loads
-cw1 out gnd 10f
-cw2 casc gnd 5f
-cw3 dm gnd 5f
-cw4 tail gnd 5f
-
 .ends

@@ -47,14 +47,4 @@ xps isense kick vdd vdd sg13_hv_pmos w=2u l=10u
 * 2.6 pF filter on vref
 xcf vref gnd cap_cmim w=42u l=42u
 
-* estimated wire loads
-* kick runs to nine pmos gates and the start-up
-ckick kick gnd 10f
-cn1 n1 gnd 5f
-cv1 v1 gnd 3f
-cv3 v3 gnd 3f
-cs1 s1 gnd 3f
-cs2 s2 gnd 3f
-cx0 x0 gnd 2f
-
 .ends

@@ -31,9 +31,4 @@ xms1 gate nbs gnd gnd sg13_hv_nmos w=1u l=2u
 xmk kick en kx gnd sg13_hv_nmos w=1u l=1u
 xmkl kx nbs gnd gnd sg13_hv_nmos w=2u l=2u
 
-* estimated wire loads
-cw1 en gnd 5f
-cw2 nbs gnd 5f
-cw3 ev gnd 2f
-
 .ends
