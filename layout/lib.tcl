@@ -31,18 +31,19 @@ proc lay::fill {layer x0 y0 x1 y1} {
 }
 
 # A MOS device cell from the generator, with no guard ring and no vias: one cell for each size.
-# Its pins are the generator's labels (D S G for one finger, D0 S1 G0 ... for more), at their centres.
-proc lay::mos {type w l {nf 1}} {
+# w is one finger's width. Its pins are the generator's labels (D S G for one finger, D0 S1 G0 ... for
+# more), at their centres. extra holds more of the generator's parameters (conn_gates 1, botc 0).
+proc lay::mos {type w l {nf 1} {extra {}}} {
     variable devpins
     variable devbox
-    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}"]
+    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}[join [concat {""} $extra] _]"]
     if {[info exists devpins($name)]} {return $name}
     set top [cellname list self]
     load $name -silent
     units microns
     box 0 0 0 0
     set p [dict merge [sg13g2::${type}_defaults] \
-        [dict create w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 viagate 0 doports 1]]
+        [dict create w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 viagate 0 doports 1] $extra]
     sg13g2::${type}_draw $p
     select top cell
     select area label
