@@ -1,6 +1,6 @@
 CONFIG := signoff/regulator.toml
 
-.PHONY: all typical layout test clean
+.PHONY: all typical layout layout-png test clean
 
 all: typical
 
@@ -20,6 +20,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+
+# doc/layout.png, generated from the drawn leaves
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/layout.png
 
 test:
 	python3 -m pytest -q tests
