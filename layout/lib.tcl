@@ -38,6 +38,8 @@ proc lay::mos {type w l {nf 1} {extra {}}} {
     variable devbox
     set name [string map {. p} "${type}_w${w}_l${l}_f${nf}[join [concat {""} $extra] _]"]
     if {[info exists devpins($name)]} {return $name}
+    # with a placed device still selected, 'cellname list self' would name that device
+    select clear
     set top [cellname list self]
     load $name -silent
     units microns
@@ -71,6 +73,8 @@ proc lay::cmim {w l} {
     variable devbox
     set name [string map {. p} "cmim_w${w}_l${l}"]
     if {[info exists devpins($name)]} {return $name}
+    # with a placed device still selected, 'cellname list self' would name that device
+    select clear
     set top [cellname list self]
     load $name -silent
     units microns
