@@ -136,6 +136,8 @@ proc lay::wire {layer x0 y0 x1 y1 {w ""}} {
     variable wm
     if {$w eq ""} {set w $wm}
     set h [expr {$w / 2.0}]
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     if {$x0 == $x1} {
         lay::fill $layer [expr {$x0 - $h}] [expr {$y0 - $h}] [expr {$x1 + $h}] [expr {$y1 + $h}]
     } elseif {$y0 == $y1} {
