@@ -16,10 +16,13 @@ typical:
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # the core's leaf cells from layout/core.tcl, as build/layout/LEAF.gds
+LEAVES ?= ref startup ea
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	for leaf in $(LEAVES); do \
+		(cd build/layout && LEAVES=$$leaf magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null) || exit 1; \
+	done
 
 # doc/layout.png, generated from the drawn leaves
 layout-png: layout

@@ -1,6 +1,7 @@
 # The core's leaf cells ref, startup and ea, drawn from the kit's Magic device generators and wired by
-# hand (layout/lib.tcl holds the drawing helpers; each leaf is one file). Run by `make layout` from
-# build/layout, where it writes LEAF.gds and prints each leaf's size; any error ends Magic with exit status 1.
+# hand (layout/lib.tcl holds the drawing helpers; each leaf is one file). `make layout` runs it from
+# build/layout once for each leaf, so the leaves' variables stay apart. It writes LEAF.gds and prints
+# the leaf's size; any error ends Magic with exit status 1.
 drc off
 if {[catch {
     source ../../layout/lib.tcl
