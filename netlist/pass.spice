@@ -17,9 +17,10 @@ xcc vout casc cap_cmim w=58.9u l=58.9u
 xrd gate gd gnd rhigh w=0.5u l=845u
 xcd gd vin cap_cmim w=36.5u l=36.5u
 
-* gate to vin, 0.15 pF
+* gate to vin, 0.34 pF
 * The gate's wiring and junctions to ground would otherwise leave it following vin by only 70% above 1 MHz.
-xcg gate vin cap_cmim w=10u l=10u
+* At 0.15 pF the loop gain at 8 uA stayed near 0 dB from 0.45 to 1.2 MHz, and the drawn core lifted it over.
+xcg gate vin cap_cmim w=15u l=15u
 
 * estimated wire loads
 cw1 gate gnd 20f
