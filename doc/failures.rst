@@ -107,3 +107,12 @@ Sigma from the reference's sinks
 Narrower kick against the rail's peak
    The rail peaks at 1.454 V at slow on a 0.1 us ramp to 3.0 V, because the kick current grows with vin and the kicked reference holds vref above its working value until the release. A kick mirror of 1u/2u instead of 2u/2u lowered the peak to 1.403 V, still over 1.344 V, and left the start-up at fast, 1.5 V and 0.8 uA still moving 4 ms after the ramp. 0.5u/2u left the start-up at fast and 2.0 V with no load taking 16 ms. The kick stays at 2u/2u and startup_peak stands open.
 
+
+Loop near 1 MHz with the drawn core
+   With the core drawn and extracted, the loop at 8 uA crossed 0 dB again near 1.13 MHz, with 31 to 42 degrees of margin at tt, slow and fast, and the least PSRR fell to 11.7 dB at slow (runs of the loop and psrr benches with the extracted ref, startup and ea). The schematic's loop gain at 8 uA already lay within about 1 dB of 0 dB from 0.45 to 1.2 MHz, and the junction and wiring capacitance of the drawn amplifier and reference lifted that plateau by about 2 dB. Each drawn leaf alone was enough to do it. The gate-to-vin capacitor went from 0.15 pF to 0.34 pF (15 um square), which keeps the plateau under 0 dB: the margin at 8 uA is 59 to 68 degrees and the least PSRR 16.4 to 17.2 dB. 0.6 pF gave 67 to 75 degrees and 20 dB but took the life bench's lowest vout at fast to 1.053 V, under the window. A damping resistor of 1.5 Mohm, a 3.8 pF damping capacitor and a Cc of 3.75 pF each left at least one corner under 45 degrees.
+
+Layout helpers drawing into a device cell
+   The first layout helpers went back to the cell that Magic reported as the current one after drawing a device size, which after a placement is the selected device, so the rest of a leaf was drawn inside that device's cell. A wire given with its ends in decreasing order also came out 0.3 um short, and left the links of the start-up's PMOS chain open, where Magic's extraction then ran for more than 12 minutes. The helpers now clear the selection first and order a wire's ends.
+
+Leaf variables shared in one Magic run
+   Drawn in one Magic run, the ea leaf met an array of the same name that the start-up leaf had left behind. `make layout` now runs Magic once for each leaf.

@@ -8,17 +8,12 @@
 
 namespace eval ea {}
 
-# lay::wire extends a wire by half its width at each end only when the ends are given in increasing order
-proc ea::wire {layer x0 y0 x1 y1} {
-    lay::wire $layer [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-}
-
-# lay::drop, up or down, at x along a gate strip if given
+# a drop at x along a gate strip, if given
 proc ea::drop {pin y {x ""}} {
     lassign [lay::pin $pin] xp y0
     if {$x eq ""} {set x $xp}
     lay::via 1 $x $y0
-    ea::wire metal2 $x $y0 $x $y
+    lay::wire metal2 $x $y0 $x $y
     lay::via 2 $x $y
 }
 
@@ -26,7 +21,7 @@ proc ea::drop {pin y {x ""}} {
 proc ea::jump {pin y} {
     lassign [lay::pin $pin] x y0
     lay::via 1 $x $y0
-    ea::wire metal2 $x $y0 $x $y
+    lay::wire metal2 $x $y0 $x $y
     lay::via 1 $x $y
 }
 
@@ -213,7 +208,7 @@ ea::gates xm1c.G xm2c.G1 $gk
 ea::drop xmcd4.G $tn 74.0
 set bottom [expr {$gk - 10.44}]
 lay::via 1 49.7 $bottom
-ea::wire metal2 49.7 $bottom 49.7 $tn
+lay::wire metal2 49.7 $bottom 49.7 $tn
 lay::via 2 49.7 $tn
 lay::track $tn 49.7 92.0
 lay::strap 92.0 $tn $tp $tn $tp
@@ -255,7 +250,7 @@ foreach pin {xmp2_0.D xmp2_1.D xmps_0.D xmps_1.D xmps_2.D xm2c.D0 xmr.G} {ea::dr
 lassign [lay::pin xm2c.S1] x y
 set x [expr {$x + 2.38}]
 lay::via 1 $x $y
-ea::wire metal2 $x $y $x $to
+lay::wire metal2 $x $y $x $to
 lay::via 2 $x $to
 lay::track $to [ea::x xmp2_0.D] [ea::x xmr.G]
 lay::portlabel out metal3 60.0 $to

@@ -87,8 +87,6 @@ proc ref::step {y} {
 }
 
 # cells
-# Every cell is drawn before the first placement, because lay::mos goes back to whichever cell is
-# selected and not to the leaf.
 set punit [lay::mos sg13_hv_pmos 2 10]
 set nunit [lay::mos sg13_hv_nmos 2 10]
 set sinkunit [lay::mos sg13_hv_nmos 1.975 10]

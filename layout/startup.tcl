@@ -16,17 +16,10 @@ proc startup::stripes {inst} {
     return $xs
 }
 
-# lay::wire (and so lay::drop) loses half a width at each end of a wire drawn downwards or leftwards,
-# so every wire here goes through this one, which orders the ends first
-proc startup::wire {layer x0 y0 x1 y1 {w ""}} {
-    lay::wire $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}] {*}$w
-}
-
 # via1 at (x, y0), metal2 to y, via2 onto the track at y
 proc startup::drop {x y0 y} {
     lay::via 1 $x $y0
-    startup::wire metal2 $x $y0 $x $y
+    lay::wire metal2 $x $y0 $x $y
     lay::via 2 $x $y
 }
 
@@ -36,8 +29,6 @@ set pitch 1.6
 set xs 24.17
 
 # device cells
-# All are drawn before the first placement and the cap last. lay::mos and lay::cmim return to the
-# selected cell, which after a placement or a cap is not the leaf.
 set wide [lay::mos sg13_hv_nmos 10 1 8]
 set n4l2 [lay::mos sg13_hv_nmos 4 2]
 set n2l2 [lay::mos sg13_hv_nmos 2 2]
@@ -47,7 +38,6 @@ set n1l1 [lay::mos sg13_hv_nmos 1 1]
 set leak [lay::mos sg13_hv_pmos 0.3 1]
 set chain [lay::mos sg13_hv_pmos 0.15 10]
 set cap [lay::cmim 25.8 25.8]
-select clear
 
 # placement
 lay::place xcen $cap -16.25 13.0
@@ -78,7 +68,7 @@ foreach {d s} [startup::stripes xmv] {startup::drop $d 6.325 4.32}
 startup::drop 29.18 9.6 4.32
 startup::drop 34.84 9.6 4.32
 lay::track 13.4 -1.35 17.1
-startup::wire metal1 16.67 $prow 17.1 $prow 0.16
+lay::wire metal1 16.67 $prow 17.1 $prow 0.16
 startup::drop 17.1 $prow 13.4
 
 # ed
@@ -102,7 +92,7 @@ lay::track -0.8 5.43 6.43
 lay::portlabel vout metal3 6.25 -0.8
 
 # isense
-startup::wire metal1 27.2 5.745 28.8 5.745 0.16
+lay::wire metal1 27.2 5.745 28.8 5.745 0.16
 lay::fill metal1 28.36 5.2 28.8 5.825
 lay::stack 28.0 5.745 1 3
 lay::track 5.745 28.0 40.6
@@ -110,7 +100,7 @@ lay::portlabel isense metal3 40.45 5.745
 
 # nbs
 lay::fill metal1 27.2 11.0 27.62 11.625
-startup::wire metal1 27.49 10.325 28.49 10.325 0.26
+lay::wire metal1 27.49 10.325 28.49 10.325 0.26
 startup::drop 28.49 10.325 8.3
 startup::drop 32.01 9.6 8.3
 startup::drop 37.67 9.095 8.3
@@ -118,17 +108,17 @@ lay::track 8.3 28.49 37.67
 
 # nb1 to nb5
 # the stack is chained at alternate ends, mb1's left end on vin and mb5's right end on nb5
-startup::wire metal1 [expr {$xs + 5.33}] $py(1) [expr {$xs + 5.33}] $py(2) 0.26
-startup::wire metal1 [expr {$xs - 5.33}] $py(2) [expr {$xs - 5.33}] $py(3) 0.26
-startup::wire metal1 [expr {$xs + 5.33}] $py(3) [expr {$xs + 5.33}] $py(4) 0.26
-startup::wire metal1 [expr {$xs - 5.33}] $py(4) [expr {$xs - 5.33}] $py(5) 0.26
-startup::wire metal1 [expr {$xs + 5.33}] $prow [expr {$xs + 5.7}] $prow 0.16
+lay::wire metal1 [expr {$xs + 5.33}] $py(1) [expr {$xs + 5.33}] $py(2) 0.26
+lay::wire metal1 [expr {$xs - 5.33}] $py(2) [expr {$xs - 5.33}] $py(3) 0.26
+lay::wire metal1 [expr {$xs + 5.33}] $py(3) [expr {$xs + 5.33}] $py(4) 0.26
+lay::wire metal1 [expr {$xs - 5.33}] $py(4) [expr {$xs - 5.33}] $py(5) 0.26
+lay::wire metal1 [expr {$xs + 5.33}] $prow [expr {$xs + 5.7}] $prow 0.16
 lay::via 1 29.87 $prow
-startup::wire metal2 29.87 10.325 29.87 $prow
+lay::wire metal2 29.87 10.325 29.87 $prow
 lay::via 1 29.87 10.325
 
 # kx
-startup::wire metal1 35.53 10.325 36.48 10.325 0.26
+lay::wire metal1 35.53 10.325 36.48 10.325 0.26
 
 # kick
 lay::stack 34.15 10.325 1 3
@@ -141,15 +131,15 @@ lay::track 11.125 33.2 40.6
 lay::portlabel gate metal3 40.45 11.125
 
 # gnd
-startup::wire metal1 27.63 0 27.63 3.0 0.26
-startup::wire metal1 38.875 5.025 39.97 5.025 0.26
-startup::wire metal1 24.98 10.0 24.98 12.64 0.26
-startup::wire metal1 30.68 10.3 30.68 12.64 0.26
-startup::wire metal1 38.86 10.325 39.97 10.325 0.26
+lay::wire metal1 27.63 0 27.63 3.0 0.26
+lay::wire metal1 38.875 5.025 39.97 5.025 0.26
+lay::wire metal1 24.98 10.0 24.98 12.64 0.26
+lay::wire metal1 30.68 10.3 30.68 12.64 0.26
+lay::wire metal1 38.86 10.325 39.97 10.325 0.26
 # One metal1 plate covers the stack's gate contacts, fed from the p ring through metal2.
 lay::fill metal1 [expr {$xs - 4.5}] [expr {$py(5) - 0.385}] [expr {$xs + 4.5}] [expr {$py(1) + 0.385}]
 lay::via 1 21.0 12.64
-startup::wire metal2 21.0 12.64 21.0 $prow
+lay::wire metal2 21.0 12.64 21.0 $prow
 lay::via 1 21.0 $prow
 lay::stack 3.0 0 1 3
 lay::track 0 2.5 3.5
@@ -157,8 +147,8 @@ lay::portlabel gnd metal3 3.35 0
 
 # vin
 lay::fill metal1 15.18 $prow 15.6 [expr {$prow + 0.45}]
-startup::wire metal1 13.55 $prow 15.25 $prow 0.16
-startup::wire metal1 13.55 $py(1) [expr {$xs - 5.3}] $py(1) 0.16
+lay::wire metal1 13.55 $prow 15.25 $prow 0.16
+lay::wire metal1 13.55 $py(1) [expr {$xs - 5.3}] $py(1) 0.16
 lay::strap -29.45 13.0 20.0 20.0
 lay::track 20.0 -29.45 13.55
 lay::stack 13.55 20.0 1 3
