@@ -28,8 +28,9 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/layout.png
 
-test:
+test: layout
 	python3 -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -47,7 +47,7 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.15 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple. The larger tail and buffer raise the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 1 MHz with the drawn core. The larger tail and buffer raise the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
@@ -63,28 +63,28 @@ In dropout the replica carries microamps. With the buffer's sink mirrored from i
 Figures
 -------
 
-From ``signoff run signoff/regulator.toml`` (schematic, the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u``:
+From ``signoff run signoff/regulator.toml`` with the core extracted (ref, startup and ea from their layout, the other blocks schematic; the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u`` on the same netlists:
 
 =========================================  ============  ============  ============
 figure                                     tt            slow          fast
 =========================================  ============  ============  ============
-phase margin, no load (deg)                69.6          74.2          67.4
-phase margin, 0.8 uA (deg)                 74.2          71.0          78.3
-phase margin, 8 uA (deg)                   76.7          73.5          79.8
-unity crossing at 8 uA (kHz)               463           453           452
-least PSRR at 8 uA (dB)                    14.1          13.8          15.2
-frequency of that minimum (MHz)            1.3           1.3           1.3
-least PSRR at 0.8 uA (dB)                  24.4          23.7          25.5
+phase margin, no load (deg)                66.3          70.3          64.7
+phase margin, 0.8 uA (deg)                 75.1          71.6          79.0
+phase margin, 8 uA (deg)                   59.1          61.7          67.7
+last unity crossing at 8 uA (kHz)          854           804           804
+least PSRR at 8 uA (dB)                    16.5          16.4          17.2
+frequency of that minimum (MHz)            1.1           1.0           1.1
+least PSRR at 0.8 uA (dB)                  25.4          24.8          26.3
 PSRR from 10 to 100 Hz at 8 uA (dB)        69.9          66.3          68.4
-life, lowest vout (V)                      1.139         1.201         1.067
-life, highest vout (V)                     1.241         1.297         1.186
-life, droop on 0.8 to 8 uA (mV)            65.1          63.0          73.0
-life, overshoot on 8 to 0.8 uA (mV)        40.4          35.5          49.1
-pause, rail after the gap, 1.5 V (V)       1.199         1.259         1.135
-pause, peak after the gap, 3.0 V (V)       1.88          1.81          1.93
+life, lowest vout (V)                      1.132         1.194         1.064
+life, highest vout (V)                     1.245         1.300         1.190
+life, droop on 0.8 to 8 uA (mV)            70.4          68.9          74.8
+life, overshoot on 8 to 0.8 uA (mV)        45.9          40.6          54.8
+pause, rail after the gap, 1.5 V (V)       1.198         1.258         1.133
+pause, peak after the gap, 3.0 V (V)       1.85          1.78          1.92
 =========================================  ============  ============  ============
 
-The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. The least PSRR at 8 uA now lies near 1.3 MHz, above the loop's crossing, where it is set by how closely the gate follows vin. It is under the 15 dB aimed for at tt and slow, though above the 12 dB of the specification. A larger gate-to-vin capacitor raises it (0.25 pF gave 16.8 dB at slow on an earlier buffer) but slows the gate on the droop, and the lowest vout at fast then fell to 1.055 V, under the output window.
+The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor sets a trade there: 0.15 pF left the plateau over 0 dB once the core was drawn (31 to 42 degrees), and 0.6 pF took the life bench's lowest vout at fast under the window (see the failure notes).
 
 Pause
 -----
@@ -125,13 +125,21 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 67.6 to 76.3
      - 14.8 to 16.1
      - 1.059 to 1.292
-   * - the same, sink mirrored from the PMOS side (chosen, with the 2 um reference sinks)
+   * - the same, sink mirrored from the PMOS side (with the 2 um reference sinks, schematic)
      - 66.9 to 79.9
      - 13.8 to 15.2
      - 1.060 to 1.299
+   * - the same, 0.15 pF gate to vin, core extracted
+     - 31.4 to 74.1
+     - 11.7 to 14.1
+     - 1.067 to 1.296
+   * - the same, 0.34 pF gate to vin, core extracted (chosen)
+     - 59.1 to 79.0
+     - 16.4 to 17.2
+     - 1.064 to 1.300
 
 Planted fault
 -------------
 
-``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast.
+``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast. The layout's planted fault is described with the layout.
 

@@ -109,10 +109,13 @@ Narrower kick against the rail's peak
 
 
 Loop near 1 MHz with the drawn core
-   With the core drawn and extracted, the loop at 8 uA crossed 0 dB again near 1.13 MHz, with 31 to 42 degrees of margin at tt, slow and fast, and the least PSRR fell to 11.7 dB at slow (runs of the loop and psrr benches with the extracted ref, startup and ea). The schematic's loop gain at 8 uA already lay within about 1 dB of 0 dB from 0.45 to 1.2 MHz, and the junction and wiring capacitance of the drawn amplifier and reference lifted that plateau by about 2 dB. Each drawn leaf alone was enough to do it. The gate-to-vin capacitor went from 0.15 pF to 0.34 pF (15 um square), which keeps the plateau under 0 dB: the margin at 8 uA is 59 to 68 degrees and the least PSRR 16.4 to 17.2 dB. 0.6 pF gave 67 to 75 degrees and 20 dB but took the life bench's lowest vout at fast to 1.053 V, under the window. A damping resistor of 1.5 Mohm, a 3.8 pF damping capacitor and a Cc of 3.75 pF each left at least one corner under 45 degrees.
+   With the core drawn and extracted, the loop at 8 uA crossed 0 dB again near 1.13 MHz, with 31 to 42 degrees of margin at tt, slow and fast, and the least PSRR fell to 11.7 dB at slow (runs of the loop and psrr benches with the extracted ref, startup and ea). The schematic's loop gain at 8 uA already lay within about 1 dB of 0 dB from 0.45 to 1.2 MHz, and the junction and wiring capacitance of the drawn amplifier and reference lifted that plateau by about 2 dB. Each drawn leaf alone was enough to do it. The gate-to-vin capacitor went from 0.15 pF to 0.34 pF (15 um square), which lowers the plateau: the margin at 8 uA is 59 to 68 degrees over every crossing and the least PSRR 16.4 to 17.2 dB. 0.6 pF gave 67 to 75 degrees and 20 dB but took the life bench's lowest vout at fast to 1.053 V, under the window. A damping resistor of 1.5 Mohm, a 3.8 pF damping capacitor and a Cc of 3.75 pF each left at least one corner under 45 degrees.
 
 Layout helpers drawing into a device cell
    The first layout helpers went back to the cell that Magic reported as the current one after drawing a device size, which after a placement is the selected device, so the rest of a leaf was drawn inside that device's cell. A wire given with its ends in decreasing order also came out 0.3 um short, and left the links of the start-up's PMOS chain open, where Magic's extraction then ran for more than 12 minutes. The helpers now clear the selection first and order a wire's ends.
 
 Leaf variables shared in one Magic run
    Drawn in one Magic run, the ea leaf met an array of the same name that the start-up leaf had left behind. `make layout` now runs Magic once for each leaf.
+
+Rows moved by the drawn core
+   Against the same netlists on the schematic (``signoff sim signoff/regulator.toml ... --schematic`` over every bench at tt, slow and fast), the extracted core moved these rows by more than a quarter of their margin. The phase margin at tt and 8 uA fell from 68.4 to 59.1 degrees and the least PSRR at 8 uA from 18.4 to 16.5 dB at tt and from 18.3 to 16.4 dB at slow, because the drawn amplifier's and reference's junction and wiring capacitance lift the loop gain near 1 MHz by about 2 dB (see the note on the loop above). The rail's peak on a 0.1 us ramp to 3.0 V at tt rose from 1.333 to 1.336 V, 8 mV under the limit, with the start-up's own junctions and wiring on en and the gate. The open pause_peak at fast, 0.8 uA, on a return to 3.0 V fell from 1.433 to 1.360 V. startup_mismatch cannot be compared sample by sample, because the extracted netlist draws each finger's mismatch apart from the others; over the 12 samples the rail lies from 1.225 to 1.295 V extracted against 1.205 to 1.316 V on the schematic.
