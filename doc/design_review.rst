@@ -15,7 +15,7 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - R1
      - blocks psrr_wide
      - Miller Cc from gate to vout gives about 0 dB of rejection between crossover and gm_pass/C_L
-     - Cc into the ea's output cascode, gate damped to vin and tied to it by 0.15 pF, chosen on the transistor benches
+     - Cc into the ea's output cascode, gate damped to vin and tied to it by 0.34 pF, chosen on the transistor benches
      - psrr bench (25 points a decade, frequency of the minimum printed), reduce.py notch test; psrr_wide row met at tt, slow and fast
    * - R2
      - blocks vout rows, pm

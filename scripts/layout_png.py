@@ -37,7 +37,7 @@ def main(build, out):
     view.load_layout(tmp, True)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(kit)
-    view.select_cell(layout.cell("core").cell_index(), 0)
+    view.cellview(0).set_cell_name("core")
     view.max_hier()
     view.zoom_fit()
     bbox = core.bbox()
