@@ -97,7 +97,9 @@ on each leaf, extracts each with its wiring capacitance, and runs the core's own
 leaves: the reference's vref at tt, slow and fast (vref_range), the amplifier's offset as a unity
 follower through the pass device (ea_offset), and the start-up's current from vin after release
 (release_current). ``signoff run signoff/regulator.toml`` simulates every row of the regulator with the
-three leaves from their extraction. ``make layout-png`` redraws ``doc/layout.png`` from the GDS with
+three leaves from their extraction, the 30-sample mismatch row too: it gives a sigma of 22.5 mV there,
+against 24.4 mV with the same netlists on the schematic (``signoff sim signoff/regulator.toml startup
+--schematic``, 30 samples at tt). ``make layout-png`` redraws ``doc/layout.png`` from the GDS with
 ``scripts/layout_png.py``.
 
 A planted layout fault, ``tests/faults/pair_finger_swapped.patch``, wires one fb finger of the input pair

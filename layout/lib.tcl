@@ -32,7 +32,8 @@ proc lay::fill {layer x0 y0 x1 y1} {
 
 # A MOS device cell from the generator, with no guard ring and no vias: one cell for each size.
 # w is one finger's width. Its pins are the generator's labels (D S G for one finger, D0 S1 G0 ... for
-# more), at their centres. extra holds more of the generator's parameters (conn_gates 1, botc 0).
+# more), which may sit 5 nm off a strip's centre; the generator labels neither the bottom gate contact
+# nor the last stripe of several fingers. extra holds more of the generator's parameters (botc 0).
 proc lay::mos {type w l {nf 1} {extra {}}} {
     variable devpins
     variable devbox
