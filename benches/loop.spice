@@ -1,53 +1,31 @@
 loop gain by Tian's method, the loop opened at the pass gate
 .include ../netlist/core.spice
 .include parts.spice
+.include nodes.spice
 .param iload=0 tstart=5m window=1m
-.param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
-.param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
-.param ns_ea_tail=0 ns_ea_d1=0 ns_ea_dm=0 ns_ea_ncas=0 ns_ea_np=0 ns_ea_nc1=0 ns_ea_nc2=0 ns_ea_nc3=0
-.param ns_ref_n1=0 ns_ref_x0=0 ns_ref_x1=0 ns_ref_v1=0 ns_ref_v3=0 ns_ref_s1=0 ns_ref_s2=0 ns_ref_db=0 ns_ref_dd=0
-.param ns_su_en=0 ns_su_nbs=0 ns_su_ed=0 ns_su_ev=0 ns_su_kx=0 ns_su_nb1=0 ns_su_nb2=0 ns_su_nb3=0 ns_su_nb4=0 ns_su_nb5=0
-.param ns_pass_gd=0
-.param ns_div_n1=0
-.param ns_lim_n1=0 ns_lim_n2=0 ns_lim_n3=0 ns_lim_g=0
 .csparam tstart={tstart}
 .csparam window={window}
 
+* the regulator with probes at the pass gate, ac values set below
+.subckt probed vin vout gnd
+xcore vin vout gate casc fb gnd core
+xdivider vout fb gnd divider
+xpass vin gatep vout casc gnd pass
+xlimiter vin gnd limiter
+vprobe gatep gate dc 0 ac 0
+iprobe gnd gatep dc 0 ac 0
+.ends
+
 vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
-xcore vin vout gate casc fb 0 core
-xdivider vout fb 0 divider
-xpass vin gatep vout casc 0 pass
-xlimiter vin 0 limiter
+xdut vin vout 0 probed
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
-
-* probes at the pass gate, ac values set below
-vprobe gatep gate dc 0 ac 0
-iprobe 0 gatep dc 0 ac 0
-
-* the op starts from the state that the start-up transient reached, filled in below
-* every named node is set, because Newton from a partial guess can land in the zero state or at vout near vin
-.nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(gate)={ns_gate} v(casc)={ns_casc} v(fb)={ns_fb}
-.nodeset v(xcore.vref)={ns_vref} v(xcore.ibias)={ns_ibias} v(xcore.isense)={ns_isense} v(xcore.kick)={ns_kick}
-.nodeset v(xcore.xea.tail)={ns_ea_tail} v(xcore.xea.d1)={ns_ea_d1} v(xcore.xea.dm)={ns_ea_dm} v(xcore.xea.ncas)={ns_ea_ncas} v(xcore.xea.np)={ns_ea_np} v(xcore.xea.nc1)={ns_ea_nc1} v(xcore.xea.nc2)={ns_ea_nc2} v(xcore.xea.nc3)={ns_ea_nc3}
-.nodeset v(xcore.xref.n1)={ns_ref_n1} v(xcore.xref.x0)={ns_ref_x0} v(xcore.xref.x1)={ns_ref_x1} v(xcore.xref.v1)={ns_ref_v1} v(xcore.xref.v3)={ns_ref_v3} v(xcore.xref.s1)={ns_ref_s1} v(xcore.xref.s2)={ns_ref_s2} v(xcore.xref.db)={ns_ref_db} v(xcore.xref.dd)={ns_ref_dd}
-.nodeset v(xcore.xstartup.en)={ns_su_en} v(xcore.xstartup.nbs)={ns_su_nbs} v(xcore.xstartup.ed)={ns_su_ed} v(xcore.xstartup.ev)={ns_su_ev} v(xcore.xstartup.kx)={ns_su_kx} v(xcore.xstartup.nb1)={ns_su_nb1} v(xcore.xstartup.nb2)={ns_su_nb2} v(xcore.xstartup.nb3)={ns_su_nb3} v(xcore.xstartup.nb4)={ns_su_nb4} v(xcore.xstartup.nb5)={ns_su_nb5}
-.nodeset v(xpass.gd)={ns_pass_gd}
-.nodeset v(xdivider.n1)={ns_div_n1}
-.nodeset v(xlimiter.n1)={ns_lim_n1} v(xlimiter.n2)={ns_lim_n2} v(xlimiter.n3)={ns_lim_n3} v(xlimiter.g)={ns_lim_g}
 
 .control
 set num_threads=1
 
 * own start-up from zero
-save v(vin) v(vout) v(gate) v(casc) v(fb) v(xcore.vref) v(xcore.ibias) v(xcore.isense) v(xcore.kick)
-save v(xcore.xea.tail) v(xcore.xea.d1) v(xcore.xea.dm) v(xcore.xea.ncas) v(xcore.xea.np) v(xcore.xea.nc1) v(xcore.xea.nc2) v(xcore.xea.nc3)
-save v(xcore.xref.n1) v(xcore.xref.x0) v(xcore.xref.x1) v(xcore.xref.v1) v(xcore.xref.v3) v(xcore.xref.s1) v(xcore.xref.s2) v(xcore.xref.db) v(xcore.xref.dd)
-save v(xcore.xstartup.en) v(xcore.xstartup.nbs) v(xcore.xstartup.ed) v(xcore.xstartup.ev) v(xcore.xstartup.kx) v(xcore.xstartup.nb1) v(xcore.xstartup.nb2) v(xcore.xstartup.nb3) v(xcore.xstartup.nb4) v(xcore.xstartup.nb5)
-save v(xpass.gd)
-save v(xdivider.n1)
-save v(xlimiter.n1) v(xlimiter.n2) v(xlimiter.n3) v(xlimiter.g)
 tran 1u $&tstart 0 20u
 let last = length(time) - 1
 let vout_tran = v(vout)[last]
@@ -62,37 +40,17 @@ if (t_end < tstart * 0.999) | (drift_mv > 1)
 end
 
 * operating point from the end of the start-up
-foreach node vin vout gate casc fb
+let k = 0
+foreach node $opnodes
+  let k = k + 1
+  * a failed let keeps the old level, so a missing node leaves 1e30
+  let level = 1e30
   let level = v($node)[last]
-  alterparam ns_$node = $&level
-end
-foreach node vref ibias isense kick
-  let level = v(xcore.$node)[last]
-  alterparam ns_$node = $&level
-end
-foreach node tail d1 dm ncas np nc1 nc2 nc3
-  let level = v(xcore.xea.$node)[last]
-  alterparam ns_ea_$node = $&level
-end
-foreach node n1 x0 x1 v1 v3 s1 s2 db dd
-  let level = v(xcore.xref.$node)[last]
-  alterparam ns_ref_$node = $&level
-end
-foreach node en nbs ed ev kx nb1 nb2 nb3 nb4 nb5
-  let level = v(xcore.xstartup.$node)[last]
-  alterparam ns_su_$node = $&level
-end
-foreach node gd
-  let level = v(xpass.$node)[last]
-  alterparam ns_pass_$node = $&level
-end
-foreach node n1
-  let level = v(xdivider.$node)[last]
-  alterparam ns_div_$node = $&level
-end
-foreach node n1 n2 n3 g
-  let level = v(xlimiter.$node)[last]
-  alterparam ns_lim_$node = $&level
+  if level > 1e29
+    echo "error: node $node of benches/nodes.spice is not in the netlist or not saved"
+    quit 1
+  end
+  alterparam $opparams[$&k] = $&level
 end
 set vout_tran = "$&vout_tran"
 reset
@@ -108,17 +66,17 @@ if offset_mv > 5
 end
 
 * voltage injection, then current injection
-save v(gatep) i(vprobe)
-alter vprobe acmag=1
-alter iprobe acmag=0
+save v(xdut.gatep) i(v.xdut.vprobe)
+alter v.xdut.vprobe acmag=1
+alter i.xdut.iprobe acmag=0
 ac dec 50 0.1 100meg
-let vv = v(gatep)
-let iv = i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
+let vv = v(xdut.gatep)
+let iv = i(v.xdut.vprobe)
+alter v.xdut.vprobe acmag=0
+alter i.xdut.iprobe acmag=1
 ac dec 50 0.1 100meg
-let vi = v(gatep)
-let ii = i(vprobe)
+let vi = v(xdut.gatep)
+let ii = i(v.xdut.vprobe)
 let tloop = -1 / (1 - 1 / (2 * (ac1.iv * vi - ac1.vv * ii) + ac1.vv + ii))
 let tmag = db(tloop)
 let tphase = cph(tloop) * 180 / pi
