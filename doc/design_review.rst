@@ -46,7 +46,7 @@ Findings on the plan and on the later changes to the reference and the start-up,
      - lets high-line rows pass
      - source resistance divides the ripple
      - ripple referred to the vin pin, 10 ohm source
-     - psrr bench at the pin; the 10 kohm comparison is in the pending list
+     - psrr bench at the pin, psrr_source row (the same pin through 10 kohm, at most 1 dB apart) at tt and fast
    * - R8
      - lets settle and AC rows pass
      - a stuck rail or a zero-state operating point

@@ -139,19 +139,28 @@ def settle(directory, options):
 # psrr
 
 def psrr(directory, options):
-    path = directory / "psrr.txt"
+    band, least, worst = rejection(directory / "psrr.txt")
+    band_10k, least_10k, _ = rejection(directory / "psrr_10k.txt")
+    delta = max(abs(band_10k - band), abs(least_10k - least))
+    return [
+        ("psrr_band_db", band),
+        ("psrr_min_db", least),
+        ("psrr_fmin_hz", worst),
+        ("psrr_band_10k_db", band_10k),
+        ("psrr_min_10k_db", least_10k),
+        ("source_delta_db", delta),
+    ]
+
+
+def rejection(path):
     sweep = read_table(path, "frequency", ["psrr_db"])
-    frequency, rejection = sweep["frequency"], sweep["psrr_db"]
+    frequency, values = sweep["frequency"], sweep["psrr_db"]
     check_sweep(path, frequency)
 
     logarithm = np.log10(frequency)
-    _, band_rejection = clip(logarithm, rejection, 1.0, 2.0)
-    worst = int(np.argmin(rejection))
-    return [
-        ("psrr_band_db", band_rejection.min()),
-        ("psrr_min_db", rejection[worst]),
-        ("psrr_fmin_hz", frequency[worst]),
-    ]
+    _, band = clip(logarithm, values, 1.0, 2.0)
+    worst = int(np.argmin(values))
+    return band.min(), values[worst], frequency[worst]
 
 
 def check_sweep(path, frequency):

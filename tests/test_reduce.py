@@ -193,8 +193,10 @@ def notched(frequency, base):
     return base(np.log10(frequency)) * notch
 
 
-def write_psrr(directory, frequency, rejection):
+def write_psrr(directory, frequency, rejection, source=None):
     write_table(directory / "psrr.txt", ["frequency", "psrr_db"], [frequency, rejection])
+    source = rejection if source is None else source
+    write_table(directory / "psrr_10k.txt", ["frequency", "psrr_db"], [frequency, source])
 
 
 @pytest.mark.parametrize("base", [
@@ -264,6 +266,51 @@ def test_psrr_fails_on_nan(tmp_path):
     rejection[300] = np.nan
     write_psrr(tmp_path, frequency, rejection)
     assert_fails(run("psrr", tmp_path), "column psrr_db holds NaN or infinite values")
+
+
+@pytest.mark.parametrize("band_shift, notch_shift, delta", [(0.3, -0.7, 0.7), (-0.9, 0.2, 0.9)],
+                         ids=["minimum_moves_more", "band_moves_more"])
+def test_psrr_source_delta(tmp_path, band_shift, notch_shift, delta):
+    frequency = sweep()
+    base = notched(frequency, lambda decade: 35 + 5 * np.abs(decade - 3))
+    source = base + np.where(frequency < 1e3, band_shift, notch_shift)
+    write_psrr(tmp_path, frequency, base, source)
+    result = reduce("psrr", tmp_path)
+    assert result["psrr_band_10k_db"] == pytest.approx(40 + band_shift, abs=1e-3)
+    assert result["psrr_min_10k_db"] == pytest.approx(result["psrr_min_db"] + notch_shift, abs=1e-6)
+    assert result["source_delta_db"] == pytest.approx(delta, abs=1e-3)
+
+
+def test_psrr_same_source_gives_no_delta(tmp_path):
+    frequency = sweep()
+    write_psrr(tmp_path, frequency, notched(frequency, lambda decade: 35 + 5 * decade))
+    assert reduce("psrr", tmp_path)["source_delta_db"] == 0
+
+
+def test_psrr_fails_without_10k_sweep(tmp_path):
+    frequency = sweep()
+    write_psrr(tmp_path, frequency, np.full(len(frequency), 50.0))
+    (tmp_path / "psrr_10k.txt").unlink()
+    assert_fails(run("psrr", tmp_path), "psrr_10k.txt: file not found")
+
+
+def test_psrr_fails_on_garbled_10k_sweep(tmp_path):
+    frequency = sweep()
+    write_psrr(tmp_path, frequency, np.full(len(frequency), 50.0))
+    path = tmp_path / "psrr_10k.txt"
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].split()[0] + " 50.0 12"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("psrr", tmp_path), "psrr_10k.txt:5: 3 fields, header has 2")
+
+
+def test_psrr_fails_on_short_10k_sweep(tmp_path):
+    frequency = sweep()
+    flat = np.full(len(frequency), 50.0)
+    write_psrr(tmp_path, frequency, flat)
+    short = sweep(stop=5e6)
+    write_table(tmp_path / "psrr_10k.txt", ["frequency", "psrr_db"], [short, np.full(len(short), 50.0)])
+    assert_fails(run("psrr", tmp_path), "psrr_10k.txt: sweep ends at")
 
 
 # life

@@ -28,6 +28,7 @@ The table holds the whole regulator with the core extracted (ref, startup and ea
 | highest output through the life bench (V) | 1.245 | 1.300 | 1.190 | function_tt_high, function_high, met |
 | PSRR from 10 to 100 Hz, 8 uA (dB) | 69.9 | 66.3 | 68.4 | psrr_band, met |
 | least PSRR up to 10 MHz, 8 uA (dB) | 16.5 | 16.4 | 17.2 | psrr_wide, met |
+| PSRR change from a 10 ohm to a 10 kohm source, pin at the supply, 8 uA (dB) | 0.0006 | | 0.003 | psrr_source, met |
 | least phase margin, 0 and 8 uA (deg) | 59.1 | 61.7 | 64.7 | pm, met |
 | settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.23 | 0.28 | 0.23 | settle, met |
 | output at the end of the start-up, 2.0 V (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | startup_final, met |
