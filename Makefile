@@ -8,7 +8,7 @@ all: typical
 BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider pause
 
 # every bench runs, the failed ones are listed at the end
-typical:
+typical: layout
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench || failed="$$failed $$bench"; \
