@@ -5,7 +5,7 @@ error amplifier offset as a unity follower driving the pass device
 vsupply vin 0 {vdd}
 vr vref 0 {vref}
 ib vin ibias {ibias}
-xdut vin vref vout gate casc ibias 0 ea
+xdut vin vout vref vout gate casc ibias 0 ea
 xpass vin gate vout casc 0 pass
 iload vout 0 {iload}
 

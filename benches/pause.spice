@@ -17,12 +17,15 @@ xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
-.save v(vout) v(vin)
+* en and the start-up's pull-down mirror, which must stay off after the return
+.save v(vout) v(vin) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-tran 1u $&tstop 0 2u
+tran 0.1u $&tstop 0 0.5u
 
 * the rail must have settled before the gap and again at the end
 let last = length(time) - 1
@@ -33,21 +36,30 @@ let late = floor(mean(time le (time[last] - window)) * length(time) + 0.5) - 1
 let drift_before_mv = abs(v(vout)[before] - v(vout)[early]) * 1e3
 let drift_end_mv = abs(v(vout)[last] - v(vout)[late]) * 1e3
 let window_ms = window * 1e3
-if (t_end < tstop * 0.999) | (drift_before_mv > 1)
-  echo "error: the transient ran to $&t_end s and the rail moved $&drift_before_mv mV in the $&window_ms ms before the gap, not settled"
+if (t_end < tstop * 0.999) | (drift_before_mv > 1) | (drift_end_mv > 1)
+  echo "error: the transient ran to $&t_end s and the rail moved $&drift_before_mv mV before the gap and $&drift_end_mv mV at the end, in $&window_ms ms, not settled"
   quit 1
 end
 
-* peak after the input is back, and the final rail
+* traces for reduce.py returns
+let t_gap = tpause
+let t_back = tpause + tedge + tgap
 let vout = v(vout)
-let back = floor(mean(time le (tpause + 2 * tedge + tgap)) * length(time) + 0.5)
-let vout_peak_v = vecmax(vout[back,last])
-let vout_final_v = vout[last]
-let vout_before_v = vout[before]
+let vin = v(vin)
+let en = v(xdut.xcore.xstartup.en)
+let nbs = v(xdut.xcore.xstartup.nbs)
+wrdata returns.txt vout vin en nbs
+echo "sag $&t_gap $&t_back" > events.txt
+echo "back $&t_back $&t_end" >> events.txt
+
+* en and the pull-down mirror after the return, with the reference running
+let from = floor(mean(time le t_back) * length(time) + 0.5)
+let en_max_v = vecmax(v(xdut.xcore.xstartup.en)[from,last])
+let nbs_max_v = vecmax(v(xdut.xcore.xstartup.nbs)[from,last])
+let vout_before_v = v(vout)[before]
 echo "vout_before_v = $&vout_before_v"
-echo "vout_peak_v = $&vout_peak_v"
-echo "vout_final_v = $&vout_final_v"
-echo "drift_end_mv = $&drift_end_mv"
+echo "en_max_v = $&en_max_v"
+echo "nbs_max_v = $&nbs_max_v"
 .endc
 
 .end

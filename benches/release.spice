@@ -4,7 +4,7 @@ start-up release when the reference's copy current arrives
 * input and rail ramp from zero in 10 us
 vsupply vin 0 pwl(0 0 10u {vdd})
 vrail vout 0 pwl(0 0 10u 1.2)
-xdut vin vout gate isense kick 0 startup
+xdut vin vout vref gate isense kick 0 startup
 
 * pass gate, its pull-up standing in for the amplifier
 cgate gate 0 1p
@@ -13,6 +13,9 @@ rgate gate vin 100meg
 * reference's diode on kick and its copy into isense
 xkick kick kick vout vout sg13_hv_pmos w=6u l=10u ng=3
 isense vout isense pwl(0 0 {isense_on} 0 {isense_on + 10u} {iref})
+
+* the reference's output, rising with its current
+vref vref 0 pwl(0 0 {isense_on} 0 {isense_on + 10u} 0.8)
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt ea vin vref fb out casc ibias gnd
+.subckt ea vin vout vref fb out casc ibias gnd
 
 * bias diode, unit 1u/10u carries 10 nA at tt
 xmb ibias ibias gnd gnd sg13_hv_nmos w=2u l=10u
@@ -45,5 +45,33 @@ xmcd4 nc3 ncas tail gnd sg13_hv_nmos w=1u l=10u
 * A 1/120 replica of the pass device adds its current to the bias, so at 8 uA the buffer can lift the gate
 * against the damping resistor within a microsecond. At no load it adds about 1 nA.
 xmr ibias out vin vin sg13_hv_pmos w=0.67u l=1u
+
+* dropout tracker
+* xtm compares vout with a diode below vin and, once vout comes within a few UT of vin, feeds casc
+* through xtk, so in dropout the cascode's sinks and Cc draw from the rail instead of the gate
+xtd y y vin vin sg13_hv_pmos w=0.3u l=0.5u
+xts y ibias gnd gnd sg13_hv_nmos w=2u l=10u
+* y follows fast input edges through this capacitor rather than through its sink
+xcy y vin cap_cmim w=10u l=10u
+xtm d3 y vout vout sg13_hv_pmos w=2u l=0.5u
+* xto takes the first 5 nA, so the exponential tail of xtm at the slow corner's 0.24 V of headroom
+* never reaches casc, where a nanoamp cost 40 dB of supply rejection
+xto d3 ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
+xtp d4 gnd d3 vout sg13_hv_pmos w=2u l=0.5u
+* xtk shares the output cascode's gate, so it lifts casc only to where xm2c passes a small share
+xtk d4 ncas casc gnd sg13_hv_nmos w=20u l=0.5u ng=4
+
+* overshoot brake
+* vout rising through xcf lifts q above its bias, and once xkm outruns the source at p the
+* pull-up xkpu lifts the gate; at rest p sits at vin and xkpu is off
+xkb pb ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
+xkd pb pb vin vin sg13_hv_pmos w=1u l=10u
+xkq q pb vin vin sg13_hv_pmos w=0.5u l=10u
+xkt p pb vin vin sg13_hv_pmos w=1u l=10u
+xcf vout q cap_cmim w=18.3u l=18.3u
+xkqd q q gnd gnd sg13_hv_nmos w=1u l=2u
+xkm p q gnd gnd sg13_hv_nmos w=1u l=2u
+xkpd p p vin vin sg13_hv_pmos w=1u l=0.5u
+xkpu out p vin vin sg13_hv_pmos w=5u l=0.5u
 
 .ends

@@ -1,6 +1,7 @@
-.subckt startup vin vout gate isense kick gnd
+.subckt startup vin vout vref gate isense kick gnd
 
 * enable, lifted with vin by a capacitor and held by an off pmos, so it follows any ramp
+* 1 pF, because with 0.5 pF en rose too little on a ramp to 1.5 V to start the rail at fast
 xcen en vin cap_cmim w=25.8u l=25.8u
 xmlk en vin vin vin sg13_hv_pmos w=0.3u l=1u
 
@@ -19,7 +20,16 @@ xmbd nbs nbs gnd gnd sg13_hv_nmos w=4u l=2u
 xmis isense isense gnd gnd sg13_hv_nmos w=1u l=10u
 xmv en vout ed gnd sg13_hv_nmos w=80u l=1u ng=8
 xmvd ed ed ev gnd sg13_hv_nmos w=80u l=1u ng=8
-xms2 ev isense gnd gnd sg13_hv_nmos w=4u l=2u
+* 400 times isense, so en is emptied within microseconds of the condition at any input
+xms2 ev isense gnd gnd sg13_hv_nmos w=40u l=1u ng=8
+
+* hold
+* While the reference runs and the chain is off, en is held at ground, so an input edge coupled through
+* xcen cannot re-arm the start-up. 800 times isense sinks the 2 uA that a 1.9 V/us edge couples in.
+xmrp run nbs vout vout sg13_hv_pmos w=1u l=10u
+xmrn run nbs gnd gnd sg13_hv_nmos w=1u l=2u
+xmh1 en run eh gnd sg13_hv_nmos w=10u l=1u ng=2
+xmh2 eh isense gnd gnd sg13_hv_nmos w=80u l=1u ng=16
 
 * gate pull-down
 * 1u wide, so the amplifier, biased by the pass replica before the reference runs, cannot hold the gate up
@@ -27,8 +37,13 @@ xms2 ev isense gnd gnd sg13_hv_nmos w=4u l=2u
 xms1 gate nbs gnd gnd sg13_hv_nmos w=1u l=2u
 
 * kick
-* limited to about the reference's own current, so the amplifier regulates near vref while kicked
-xmk kick en kx gnd sg13_hv_nmos w=1u l=1u
-xmkl kx nbs gnd gnd sg13_hv_nmos w=2u l=2u
+* Its switch ks is lifted with vin like en and pulled down by vref, so the kick stops once vref nears
+* its level rather than at the release, and a kicked reference cannot hold vref above it. The limit
+* has its gate on the rail, so the kick follows vout and not the input.
+xcks ks vin cap_cmim w=6u l=6u
+xmlks ks vin vin vin sg13_hv_pmos w=0.3u l=1u
+xmik ks vref gnd gnd sg13_hv_nmos w=1u l=10u
+xmk kick ks kx gnd sg13_hv_nmos w=1u l=1u
+xmkl kx vout gnd gnd sg13_hv_nmos w=1u l=10u
 
 .ends

@@ -13,6 +13,8 @@ LOAD_HIGH = 8e-6
 LOAD_MIDPOINT = (LOAD_LOW + LOAD_HIGH) / 2
 BASELINE_SPAN = 10e-6
 SWEEP_TOLERANCE = 1e-3
+WINDOW_LOW = 1.056
+WINDOW_HIGH = 1.344
 
 
 class ReduceError(Exception):
@@ -233,6 +235,68 @@ def numbered(name, values):
     return figures + [(name, max(values))]
 
 
+# returns
+
+def returns(directory, options):
+    path = directory / "returns.txt"
+    trace = read_table(path, "time", ["vout", "vin"])
+    time, vout, vin = trace["time"], trace["vout"], trace["vin"]
+    check_time(time, path)
+    dips, backs = read_events(directory / "events.txt", time)
+
+    lowest = []
+    for kind, start, stop in dips:
+        _, dip_vin = clip(time, vin, start, stop)
+        _, dip_vout = clip(time, vout, start, stop)
+        if kind == "gap" and (dip_vin - dip_vout).min() >= 0:
+            raise ReduceError(f"{path}: the pin never fell below vout in the gap from {start:.6g} s")
+        lowest.append(dip_vin.min())
+
+    first = min(stop for _, _, stop in dips)
+    _, after = clip(time, vout, first, time[-1])
+    figures = [("vin_min_v", min(lowest)), ("vout_peak_v", after.max())]
+    if backs:
+        figures.append(("t_back_us", max(back_time(time, vout, start, stop) for start, stop in backs) * 1e6))
+    return figures + [("vout_final_v", vout[-1])]
+
+
+def read_events(path, time):
+    if not path.is_file():
+        raise ReduceError(f"{path}: file not found")
+    dips, backs = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] not in ("gap", "sag", "back") or len(fields) != 3:
+            raise ReduceError(f"{path}:{number}: expected 'gap|sag|back start stop'")
+        try:
+            start, stop = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ReduceError(f"{path}:{number}: not a pair of times") from None
+        if not (time[0] <= start < stop <= time[-1]):
+            raise ReduceError(f"{path}:{number}: {start:.6g} to {stop:.6g} s is not inside the trace")
+        if fields[0] == "back":
+            backs.append((start, stop))
+        else:
+            dips.append((fields[0], start, stop))
+    if not dips:
+        raise ReduceError(f"{path}: no gap or sag")
+    return dips, backs
+
+
+def back_time(time, vout, start, stop):
+    window_time, window_vout = clip(time, vout, start, stop)
+    outside = (window_vout < WINDOW_LOW) | (window_vout > WINDOW_HIGH)
+    if outside[-1]:
+        raise ReduceError(f"the rail is outside its window at {stop:.6g} s, not back after the return at {start:.6g} s")
+    if not outside.any():
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    edge = WINDOW_HIGH if window_vout[last] > WINDOW_HIGH else WINDOW_LOW
+    return crossing(window_time, window_vout, last, edge) - start
+
+
 # command line
 
 def arguments():
@@ -253,6 +317,9 @@ def arguments():
     mode.add_argument("--from", dest="start", type=float, default=2e-3,
                       help="start of the window (s)")
     mode.set_defaults(reduce=life)
+
+    mode = modes.add_parser("returns", parents=[common])
+    mode.set_defaults(reduce=returns)
     return parser.parse_args()
 
 

@@ -175,7 +175,7 @@ def test_no_run_folder_fails():
 
 
 @pytest.mark.parametrize("mode, name", [
-    ("settle", "startup.txt"), ("psrr", "psrr.txt"), ("life", "life.txt"),
+    ("settle", "startup.txt"), ("psrr", "psrr.txt"), ("life", "life.txt"), ("returns", "returns.txt"),
 ])
 def test_missing_file_fails(tmp_path, mode, name):
     assert_fails(run(mode, tmp_path), f"{name}: file not found")
@@ -392,3 +392,108 @@ def test_life_fails_on_missing_column(tmp_path):
     time, vout, load, vin = life_trace(steps)
     write_table(tmp_path / "life.txt", ["time", "vout", "i(vload)", "vin"], [time, vout, load, vin])
     assert_fails(run("life", tmp_path), "life.txt: column iload missing")
+
+
+# returns
+
+def return_trace(gaps, stop=1e-3):
+    """Rail at 1.2 V and pin at 2.0 V. Each gap (start, back, dip, bump, recovery) holds the pin at
+    0.5 V and the rail dip volts low until back, then sets the rail bump volts off 1.2 V, decaying
+    with the recovery time."""
+    time = np.arange(0, stop + 0.05e-6, 0.1e-6)
+    vin = np.full(len(time), 2.0)
+    vout = np.full(len(time), VFINAL)
+    for start, back, dip, bump, recovery in gaps:
+        inside = (time >= start) & (time < back)
+        vin[inside] = 0.5
+        vout[inside] -= dip
+        after = time >= back
+        vout[after] += bump * np.exp(-(time[after] - back) / recovery)
+    return time, vout, vin
+
+
+def write_returns(directory, trace, events):
+    write_table(directory / "returns.txt", ["time", "vout", "vin"], trace)
+    (directory / "events.txt").write_text("".join(f"{kind} {start} {stop}\n" for kind, start, stop in events))
+
+
+def test_returns_peak_and_time_back(tmp_path):
+    # 0.2 V over the rail, back under 1.344 V when 0.2 exp(-t/20us) = 0.144
+    trace = return_trace([(100e-6, 130e-6, 0.05, 0.2, 20e-6)])
+    write_returns(tmp_path, trace, [("gap", 100e-6, 130e-6), ("back", 130e-6, 900e-6)])
+    result = reduce("returns", tmp_path)
+    assert result["vout_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    assert result["t_back_us"] == pytest.approx(20 * math.log(0.2 / 0.144), abs=0.2)
+    assert result["vin_min_v"] == pytest.approx(0.5, abs=1e-6)
+    assert result["vout_final_v"] == pytest.approx(VFINAL, abs=1e-6)
+
+
+def test_returns_below_window_counts_too(tmp_path):
+    # a rail that comes back low: 0.3 V under the rail, back over 1.056 V when 0.3 exp(-t/10us) = 0.144
+    trace = return_trace([(100e-6, 130e-6, 0.3, -0.3, 10e-6)])
+    write_returns(tmp_path, trace, [("gap", 100e-6, 130e-6), ("back", 130e-6, 900e-6)])
+    result = reduce("returns", tmp_path)
+    assert result["t_back_us"] == pytest.approx(10 * math.log(0.3 / 0.144), abs=0.2)
+    assert result["vout_peak_v"] == pytest.approx(VFINAL, abs=1e-3)
+
+
+@pytest.mark.parametrize("bumps", [(0.2, 0.05), (0.05, 0.2)])
+def test_returns_worst_of_two_in_both_orders(tmp_path, bumps):
+    gaps = [(100e-6, 130e-6, 0.0, bumps[0], 20e-6), (500e-6, 530e-6, 0.0, bumps[1], 20e-6)]
+    events = [("sag", 100e-6, 130e-6), ("back", 130e-6, 450e-6),
+              ("sag", 500e-6, 530e-6), ("back", 530e-6, 900e-6)]
+    write_returns(tmp_path, return_trace(gaps), events)
+    result = reduce("returns", tmp_path)
+    assert result["vout_peak_v"] == pytest.approx(1.4, abs=1e-3)
+    assert result["t_back_us"] == pytest.approx(20 * math.log(0.2 / 0.144), abs=0.2)
+
+
+def test_returns_inside_window_gives_zero(tmp_path):
+    trace = return_trace([(100e-6, 130e-6, 0.0, 0.1, 20e-6)])
+    write_returns(tmp_path, trace, [("gap", 100e-6, 130e-6), ("back", 130e-6, 900e-6)])
+    assert reduce("returns", tmp_path)["t_back_us"] == 0.0
+
+
+def test_returns_fails_when_pin_stays_above_rail(tmp_path):
+    time, vout, vin = return_trace([(100e-6, 130e-6, 0.0, 0.1, 20e-6)])
+    vin = np.full(len(time), 2.0)
+    write_returns(tmp_path, (time, vout, vin), [("gap", 100e-6, 130e-6), ("back", 130e-6, 900e-6)])
+    assert_fails(run("returns", tmp_path), "the pin never fell below vout")
+
+
+def test_returns_sag_needs_no_dip_below_rail(tmp_path):
+    time, vout, vin = return_trace([(100e-6, 130e-6, 0.0, 0.1, 20e-6)])
+    vin = np.full(len(time), 1.3)
+    write_returns(tmp_path, (time, vout, vin), [("sag", 100e-6, 130e-6), ("back", 130e-6, 900e-6)])
+    assert reduce("returns", tmp_path)["vin_min_v"] == pytest.approx(1.3)
+
+
+def test_returns_fails_when_not_back_by_deadline(tmp_path):
+    trace = return_trace([(100e-6, 130e-6, 0.0, 0.3, 200e-6)])
+    write_returns(tmp_path, trace, [("gap", 100e-6, 130e-6), ("back", 130e-6, 160e-6)])
+    assert_fails(run("returns", tmp_path), "not back after the return")
+
+
+@pytest.mark.parametrize("events, message", [
+    ("", "no gap or sag"),
+    ("gap 1e-4\n", "expected 'gap|sag|back start stop'"),
+    ("dip 1e-4 1.3e-4\n", "expected 'gap|sag|back start stop'"),
+    ("gap 1e-4 late\n", "not a pair of times"),
+    ("gap 1e-4 2e-3\n", "is not inside the trace"),
+])
+def test_returns_fails_on_bad_events(tmp_path, events, message):
+    write_table(tmp_path / "returns.txt", ["time", "vout", "vin"], return_trace([(100e-6, 130e-6, 0.1, 0.1, 20e-6)]))
+    (tmp_path / "events.txt").write_text(events)
+    assert_fails(run("returns", tmp_path), message)
+
+
+def test_returns_fails_without_events(tmp_path):
+    write_table(tmp_path / "returns.txt", ["time", "vout", "vin"], return_trace([(100e-6, 130e-6, 0.1, 0.1, 20e-6)]))
+    assert_fails(run("returns", tmp_path), "events.txt: file not found")
+
+
+def test_returns_fails_on_missing_column(tmp_path):
+    time, vout, vin = return_trace([(100e-6, 130e-6, 0.1, 0.1, 20e-6)])
+    write_table(tmp_path / "returns.txt", ["time", "v(vout)", "vin"], [time, vout, vin])
+    (tmp_path / "events.txt").write_text("gap 1e-4 1.3e-4\n")
+    assert_fails(run("returns", tmp_path), "returns.txt: column vout missing")
