@@ -24,7 +24,7 @@ xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
-.save v(vout) v(vin) i(vsrc) v(xdut.xcore.xstartup.en)
+.save v(vout) v(vin) i(vsrc) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
 
 .control
 set num_threads=1
@@ -64,7 +64,8 @@ echo "vin_before_v = $&vin_before_v"
 let vout = v(vout)
 let vin = v(vin)
 let en = v(xdut.xcore.xstartup.en)
-wrdata returns.txt vout vin en
+let nbs = v(xdut.xcore.xstartup.nbs)
+wrdata returns.txt vout vin en nbs
 echo "" > events.txt
 foreach gap 0 1 2 3
   let t_gap = tgaps + $gap * tperiod

@@ -19,6 +19,8 @@ xload vout ctl 0 tagload
 
 * en and the start-up's pull-down mirror, which must stay off after the return
 .save v(vout) v(vin) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
+* the pass gate and the damping capacitor's node, whose source-gate voltages must hold through the gap
+.save v(xdut.gate) v(xdut.xpass.gd)
 
 .control
 set num_threads=1
@@ -57,6 +59,19 @@ let from = floor(mean(time le t_back) * length(time) + 0.5)
 let en_max_v = vecmax(v(xdut.xcore.xstartup.en)[from,last])
 let nbs_max_v = vecmax(v(xdut.xcore.xstartup.nbs)[from,last])
 let vout_before_v = v(vout)[before]
+
+* source-gate voltages of the gate and of gd in the gap, against their level before it
+let held = floor(mean(time le (tpause - 20u)) * length(time) + 0.5)
+let gap_from = floor(mean(time le (tpause + tedge + 2u)) * length(time) + 0.5)
+let gap_to = floor(mean(time le t_back) * length(time) + 0.5) - 1
+let vsg_gate = v(vin) - v(xdut.gate)
+let vsg_gd = v(vin) - v(xdut.xpass.gd)
+let gate_rise_mv = (vecmax(vsg_gate[gap_from,gap_to]) - mean(vsg_gate[held,before])) * 1e3
+let gd_rise_mv = (vecmax(vsg_gd[gap_from,gap_to]) - mean(vsg_gd[held,before])) * 1e3
+let vout_gap_v = v(vout)[gap_to]
+echo "vout_gap_v = $&vout_gap_v"
+echo "gate_rise_mv = $&gate_rise_mv"
+echo "gd_rise_mv = $&gd_rise_mv"
 echo "vout_before_v = $&vout_before_v"
 echo "en_max_v = $&en_max_v"
 echo "nbs_max_v = $&nbs_max_v"

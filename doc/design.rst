@@ -34,11 +34,15 @@ Each subtracted device (xmb, xmd) carries only the 5 nA that its sink (20 nA) le
 Start-up
 --------
 
-An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a mirror (xms1) and pulls the reference's kick line low through a current-limited mirror (xmkl). The amplifier is biased from a replica of the pass current (see Adaptive bias) even before the reference runs, and xms1 is sized so that its pull-up cannot then hold the gate against the start-up. The kick is limited to about the reference's own current, so while kicked the reference puts out close to its working vref and the amplifier already regulates near 1.2 V, which bounds the overshoot.
+An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a mirror (xms1). The amplifier is biased from a replica of the pass current (see Adaptive bias) even before the reference runs, and xms1 is sized so that its pull-up cannot then hold the gate against the start-up.
 
-The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
+The reference is kicked by pulling its mirror's gate line low through a switch on a node of its own, ks, which is lifted with vin by 54 fF like en and pulled down by a 1u/10u NMOS on vref. The kick therefore ends when vref nears its working level, not at the release, and a kicked reference cannot hold vref above its level while the rail rises. The kick's limit is a 1u/10u NMOS with its gate on vout, so its current follows the rail and not the input. The reference needs the kick until vref turns on its own triode degeneration, which is why a switch pulled down by isense, at the first nanoamps of the reference, did not serve (see the failure notes).
 
-The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``) and ends inside the output window at tt, slow and fast (1.135 to 1.260 V). In 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) every start-up ends in the window (1.205 to 1.316 V). With a 0.3u gate pull-down 7 of the 12 stalled (see the failure notes).
+The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. The path's sink is 400 times isense, so en empties within microseconds once the condition holds. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
+
+Once released, en is held at ground while the reference runs. An inverter from vout on the chain's diode node nbs drives run high while the chain is off, and xmh1 on run in series with xmh2 on isense (800 times the isense diode) sinks the 2 uA that a 1.9 V edge in 1 us couples into en through its capacitor. The hold carries no current while en sits at ground, and it lets go when the reference stops (isense falls) or the rail collapses (run falls with vout), so the start-up re-arms after a sag deep enough to stop the reference and only then. The pause bench prints en's highest level after the return (``pause_en``). The gate pull-down draws 1 nA with en at 0.75 V at the fast corner and 70 C and needs more elsewhere (a DC sweep of the start-up alone at tt, ss and ff, 0 and 70 C, outside the project), so the row's limit is 0.5 V.
+
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``), and the ramp bench over 0.1 us, 10 us and 1 ms ramps to 2.0 and 3.0 V (``startup_peak``). 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) must start too.
 
 Loop
 ----
@@ -47,7 +51,7 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 1 MHz with the drawn core. The larger tail and buffer raise the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 1 MHz with the drawn core. The larger tail and buffer raised the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
@@ -58,7 +62,7 @@ The gate's damping network is what needs it. When the load falls from 8 to 0.8 u
 
 A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 it still biases the amplifier before the reference runs, and the start-up's gate pull-down was widened to overcome it (see Start-up above). At slow and 1.5 V the loop bench's own start-up now comes within 2% of its end value after 0.57 ms at no load and 0.70 ms at 8 uA.
 
-In dropout the replica carries microamps. With the buffer's sink mirrored from ibias, as first built, the sink then outran its PMOS copy at 1.5 V and the gate stayed at ground after the input came back from a gap below the rail, with vout latched at vin. The pause bench covers that case (below).
+In dropout the replica would carry microamps. With the buffer's sink mirrored from ibias, as first built, the sink then outran its PMOS copy at 1.5 V and the gate stayed at ground after the input came back from a gap below the rail, with vout latched at vin. The pause bench covers that case (below), and the dropout tracker now keeps the gate, and so the replica, at its working level.
 
 Figures
 -------
@@ -86,10 +90,36 @@ pause, peak after the gap, 3.0 V (V)       1.85          1.78          1.92
 
 The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor sets a trade there: 0.15 pF left the plateau over 0 dB once the core was drawn (31 to 42 degrees), and 0.6 pF took the life bench's lowest vout at fast under the window (see the failure notes).
 
-Pause
------
+Input below the rail
+--------------------
 
-The pause bench starts the regulator from zero, drops the input to 1.1 V (below the rail) for 30 us with 1 us edges, and brings it back to the corner's supply or 3.0 V. The rail comes back to its old value at every corner and load (``pause_final``). During the gap the pass device is fully on and the gate near ground, so when the input returns the rail follows it until the damping capacitor and the gate have been pulled back up. The peak after the gap is 1.49 to 1.50 V on a return to 1.5 V and 1.45 to 1.93 V on a return to 3.0 V, above the 1.344 V that the tag's logic and the reference may see, so ``pause_peak`` is open in the pending list.
+When vin falls below vout the loop can no longer hold the rail, and what matters is the return: the gate must come back at its working source-gate voltage, because the pass device then carries whatever that voltage allows from the first nanosecond of the edge, and 8 pC above 1.20 V (0.14 V on Cout and the tag at the bcs corner) is all the margin there is. The gate is held by two additions to the amplifier.
+
+The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtp and xtk into casc. xtk shares the output cascode's gate, so it lifts casc only to where xm2c still passes a small share, and in dropout the pair, the buffer's sink and Cc draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits at the edge of saturation and the rail 60 to 90 mV under vin.
+
+The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 0.5 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake adds nothing to the small-signal loop. It takes the life bench's overshoot on a load release at fast from 55 to 42 mV and the rail's peak on a 0.1 us ramp to 3.0 V at slow from 1.35 to 1.30 V.
+
+The tracker and the brake add 31 nA to the quiescent current at tt (251 nA, schematic), and the two together cost 1.3 to 1.9 dB of the least PSRR at 8 uA near 1 MHz (see the failure notes).
+
+Three benches return the input from below the rail after one start-up each. The pause bench drops the input through 10 ohm to 1.1 V for 30 us with 1 us edges and brings it back to 1.5 or 3.0 V. The gaps bench drives the source four times to 0 V for 3 us with 1 us edges, 25 us apart, through 3 kohm into 1 nF, with the source raised by the drop across 3 kohm at the corner's supply so that each gap starts from vdd at the pin. The sag bench takes the source through the same 3 kohm to 1.2 V and then to 0.8 V for 200 us each, with 10 us edges. ``scripts/reduce.py returns`` reads each bench's trace and events, stops with an error if the pin did not fall below vout in a gap of the gaps bench, and prints the pin's minimum, the rail's peak after the first return, the time from each judged return until the rail stays in its window, and the final rail.
+
+Figures on the schematic at tt, slow and fast from ``signoff sim signoff/regulator.toml pause gaps sag --corner tt,slow,fast --schematic``:
+
+=================================================  ================  ================  ================
+figure                                             tt                slow              fast
+=================================================  ================  ================  ================
+pause, peak after the return (V)                   1.1994 to 1.2010  1.2599 to 1.2612  1.1356 to 1.1531
+pause, gate's source-gate rise in the gap (mV)     9 to 18           9 to 66           9 to 14
+pause, gd's source-gate rise in the gap (mV)       7 to 11           2 to 17           9 to 13
+pause, rail in the gap at 1.1 V (V)                1.030 to 1.044    1.025 to 1.043    1.024 to 1.040
+pause, en's highest level after the return (V)     0.01 to 0.22      0.02 to 0.37      0.01 to 0.08
+gaps, peak after the first return (V)              1.1992 to 1.1997  1.2597 to 1.2598  1.1353 to 1.1355
+gaps, back in the window after the last (us)       12.6 to 21.5      up to 476         up to 1.0
+sag, peak after either return (V)                  1.1998 to 1.2017  1.2601 to 1.2609  1.1671 (0.8 uA)
+sag, back in the window (us)                       6.6 to 31.8       up to 508         up to 4
+=================================================  ================  ================  ================
+
+The gate's rise at slow and 0.8 uA, 63 to 66 mV, lasts a few microseconds at the start of the gap, while the tracker takes over from the amplifier; the damping capacitor's stays within 17 mV. In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail now sits 60 to 90 mV under the pin, below the window, where the landed design held it at the pin with the gate at ground.
 
 Choice of the scheme
 --------------------

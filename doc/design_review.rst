@@ -105,13 +105,13 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L7
      - overstresses the rail
      - the same review: after a gap the rail follows the returning input (1.92 V at slow on a return to 3.0 V) while the damping capacitor holds the gate near ground
-     - none yet
-     - pause_peak row, open in the pending list
+     - the dropout tracker in the amplifier holds the gate at its working level through the gap (F1)
+     - pause_peak row at tt, slow and fast
    * - L8
      - blocks start-up at the fast, hot, low-supply crossing
      - the same review: at fast, 70 C and 1.5 V with a load the start-up stalls with vref starved near 0.4 V; it stalls without the replica too
-     - none yet
-     - startup_corner and the crossings, open in the pending list; pause_final at fast, 1.5 V, 8 uA
+     - the kick's switch is ended by vref and its limit follows the rail, and en is lifted by 1 pF; the start-up at fast, 1.5 V completes at 0 and 8 uA
+     - startup_corner, pause_final at fast, 1.5 V, 8 uA, and the fast, 1.5 V crossing
    * - L9
      - may block pm
      - the same review: the loop broken at fb shows a peak near 1.3 MHz at 8 uA, read as a pole pair with a damping near 0.27 (estimate)
@@ -127,3 +127,43 @@ Findings on the plan and on the later changes to the reference and the start-up,
      - a kick to ground forced the reference and the amplifier to microamps, and the rail ran to vin
      - current-limited kick
      - ramp bench, startup_peak row
+   * - F1
+     - blocks pause_peak, gaps and sags
+     - pause bench with the drawn core, return from 30 us at 1.1 V to 3.0 V in 1 us: the gate sits at 0.12 to 0.15 V in the gap (source-gate 0.95 to 0.98 V against 0.47 to 0.57 V in regulation), the damping capacitor holds it, and the rail peaks at 1.85 V at tt and 1.92 V at fast within the edge
+     - dropout tracker in the amplifier: once vout comes within a few UT of vin it feeds the output cascode's source from the rail, so the pair, the buffer's sink and Cc stop drawing on the gate, which then follows vin on its capacitors at its working source-gate voltage; an overshoot brake lifts the gate when vout rises faster than the loop can follow
+     - pause_peak, pause_final and pause_back at tt, slow and fast, 0.8 and 8 uA, returns to 1.5 and 3.0 V; the gate's and gd's source-gate voltage in the gap printed by scratch runs of the pause bench (see the design notes)
+   * - F2
+     - a latent start-up fault, ties pause_peak to startup_peak
+     - on the same return en rises from about -0.4 V to 0.8 to 0.9 V through its 1 pF to vin, the start-up's bias chain wakes, its gate pull-down fights the amplifier and the kick lifts vref by 10 to 25 mV
+     - a hold holds en at ground while the reference runs and the chain is off (800 times isense, no standing current), and the kick's own switch ks is held down by vref
+     - pause bench saves en and the pull-down mirror's gate nbs; pause_en row (en under 0.5 V, where the pull-down still draws well under 1 nA), at every corner and return
+   * - F3
+     - makes the all-drawn sign-off optimistic
+     - route estimates and n-well capacitance are missing once every leaf is drawn alone
+     - kept for the drawing of the remaining leaves
+     - open: the remaining leaves and the top cell are not drawn yet
+   * - F4
+     - turns CI red once the divider is drawn
+     - divider_tap patches only the schematic
+     - kept for the drawing of the divider
+     - open: the divider is not drawn yet
+   * - F5
+     - makes the model's spectra wrong
+     - a model of DC elements only misses the rejection near 1 MHz
+     - kept for the model
+     - open: the model is not built yet
+   * - P1
+     - blocks startup_peak
+     - startup_peak at 1.459 V at slow on a 0.1 us ramp to 3.0 V, because the kick's current grows with vin and the kicked reference holds vref above its working value until the release
+     - the kick's limit has its gate on the rail, not on the chain from vin, its switch is pulled down by vref so the kick ends as vref nears its level, and the release empties en within microseconds
+     - startup_peak row over the ramp set at tt, slow and fast, 0 and 8 uA, 2.0 and 3.0 V
+   * - P2
+     - overstresses the rail in a tag
+     - a tag input that dips below the rail through the rectifier's own few kohm (a reader's modulation at slow's supply, a brown-out at fast) peaked at 1.59 V and 1.49 V on the return
+     - the same tracker and brake (F1)
+     - gaps bench (four 3 us gaps to 0 V through 3 kohm and 1 nF) and sag bench (200 us at 1.2 V and at 0.8 V through 3 kohm and 1 nF); gaps_peak, gaps_final, gaps_back, sag_peak, sag_final and sag_back at tt, slow and fast, 0.8 and 8 uA
+   * - P3
+     - blocks the README's first command
+     - on a fresh clone ``make typical`` failed for ten of its benches because the layout was not drawn
+     - every target that simulates the regulator has the layout as a prerequisite
+     - ``make typical`` on a fresh clone

@@ -119,3 +119,47 @@ Leaf variables shared in one Magic run
 
 Rows moved by the drawn core
    Against the same netlists on the schematic (``signoff sim signoff/regulator.toml ... --schematic`` over every bench at tt, slow and fast), the extracted core moved these rows by more than a quarter of their margin. The phase margin at tt and 8 uA fell from 68.4 to 59.1 degrees and the least PSRR at 8 uA from 18.4 to 16.5 dB at tt and from 18.3 to 16.4 dB at slow, because the drawn amplifier's and reference's junction and wiring capacitance lift the loop gain near 1 MHz by about 2 dB (see the note on the loop above). The rail's peak on a 0.1 us ramp to 3.0 V at tt rose from 1.333 to 1.336 V, 8 mV under the limit, with the start-up's own junctions and wiring on en and the gate. The open pause_peak at fast, 0.8 uA, on a return to 3.0 V fell from 1.433 to 1.360 V. startup_mismatch cannot be compared sample by sample, because the extracted netlist draws each finger's mismatch apart from the others; over the 12 samples the rail lies from 1.225 to 1.295 V extracted against 1.205 to 1.316 V on the schematic.
+
+The attempts below on the rail's return were run on the schematic with ``signoff sim`` over the pause, ramp, startup, loop, psrr and life benches at tt, slow and fast, and the figures named are from those runs. Costs are given against the landed design on the same schematic runs (phase margin 64.7 to 72.5 degrees, least PSRR at 8 uA 18.3 to 18.8 dB, life bench 1.062 to 1.302 V, quiescent current 220 nA at tt).
+
+Dropout freeze by taking the amplifier's bias
+   A first hold compared vout with a diode below vin and, in dropout, drew the amplifier's ibias to ground, so that every current of the amplifier would stop. In the gap the pass replica fed ibias with microamps as the gate fell, ibias rose from 0.58 to 0.92 V against a steal of at most 400 nA, and the gate still reached 0.12 V (peak 1.50 V at tt, 0.8 uA, return to 3.0 V). The tracker now acts on the output cascode's source instead.
+
+Dropout tracker into the tail
+   Feeding the tail from the tracker turned the pair off within a microsecond, but as vout fell with vin the current through Cc, 0.2 uA, and the buffer's sink still drew on the gate through the output cascode. The gate's source-gate voltage rose 65 to 190 mV above its working level in the gap. The tracker now feeds casc itself through a device on the cascode's gate, so Cc and the sinks draw from the rail. Phase margin 67 to 73 degrees, least PSRR 17.3 dB, life 1.131 to 1.245 V and 244 nA, at tt.
+
+Strong dropout tracker
+   With a 16u/0.5u tracker device the gate held within 8 mV of its working level, but the tracker drew its own current from the rail and the rail sat at 0.93 to 0.97 V in a gap at 1.1 V. 2u/0.5u leaves the rail at 1.02 to 1.04 V with the gate within 17 mV.
+
+Tracker tail at the slow corner
+   At slow, 1.5 V and 8 uA the pass device has 0.24 V of headroom, and the exponential tail of the tracker, about a nanoamp, set the supply rejection from 10 to 100 Hz to 27.6 dB. A 5 nA sink (xto) now takes the tracker's first nanoamps, and the rejection is back at 66.3 dB.
+
+Overshoot brake twenty times its sense
+   A brake pull-up of 20u/1u pulled the gate to within 50 mV of vin on the return at fast, 0.8 uA, and the rail then fell to 1.028 V while the amplifier brought the gate back. 5u/0.5u with a 0.5 um diode gives the return's peak within 2 mV of the working level and no fall below the level in the gap.
+
+Kick limited by a gate on the rail
+   A kick limit of 0.3u/20u with its gate on vout grew with the rail while it was kicked, so vref, vout and the kick pushed each other up, and the rail reached 1.53 V at slow on a 0.1 us ramp to 3.0 V. The same limit on its own, after the kick was ended by vref (below), stalled the start-up at fast, 1.5 V and 8 uA near 0.3 V, because at 0.5 V on the rail it gave a fraction of a nanoamp. 2u/10u brought the peak at slow, 3.0 V to 1.374 V. 1u/10u starts every corner and leaves 1.308 V.
+
+Kick ended by isense
+   A kick switch pulled down by isense let go as soon as the reference conducted at all, at vref near 0.1 V, and the reference settled in a low state (vref 0.15 V, rail 1.38 V at tt, 2.0 V). The reference needs the kick until its vref turns on its own triode degeneration. The switch is now pulled down by vref.
+
+Kick diverted by a diode on the rail
+   A PMOS diode from vout beside the reference's mirror took half or three quarters of the kick, which lowered the peak at slow, 3.0 V to 1.380 and 1.341 V, but stalled the start-up at 1.5 V at tt and at fast.
+
+Release gated by vref
+   Replacing the release path's diode by a device on vref kept the start-up armed until the reference ran, but at 1.5 V the rail then stayed near 0.7 V at every corner, held by the amplifier against the weak chain.
+
+Enable capacitor of 0.5 pF
+   A smaller enable capacitor was tried so that the hold could keep en low on a return, but en then rose too little on a ramp to 1.5 V, and the start-up at fast, 1.5 V stalled near 0.5 V at 0 and 8 uA. The capacitor stays at 1 pF and the hold is 800 times isense.
+
+Slow release with the vref-ended kick
+   With the release path's sink at 4u/2u, as before, en took tens of microseconds to fall once the release held, and the gate pull-down lifted the rail to 1.340 V at slow, 3.0 V with no load. 40u/1u empties en within microseconds.
+
+Timestep too small in the ramp bench
+   The 1 ms ramp at slow, 3.0 V with no load stopped at 0.76 ms with a time step too small at node vin on the schematic, after the bench's two shorter ramps. The same run passed with the hold's sink at 40u instead of 80u, or with 5 fF on eh or on run, so it is left as it is and the extracted runs are watched for it.
+
+Larger Cc against the life bench's droop
+   The life bench's lowest vout at fast is 1.062 V on the schematic, as before the change. A Cc of 7 pF raised it by 2.8 mV but took the phase margin at tt and 8 uA from 64.9 to 55.7 degrees and the least PSRR to 15.7 dB, so Cc stays at 5.2 pF.
+
+Cost of the chosen tracker, brake and start-up
+   On the same schematic runs the chosen circuit gives a phase margin of 64.9 to 80.5 degrees (the brake and tracker add damping at 8 uA), a least PSRR at 8 uA of 16.5 to 17.4 dB, 1.3 to 1.9 dB below the landed design (0.4 to 0.7 dB of it from xtk's capacitance on casc and ncas), a life bench of 1.062 to 1.295 V (the brake takes the overshoot at fast from 55 to 42 mV), and 251 nA of quiescent current at tt, 31 nA more than before.
