@@ -20,19 +20,20 @@ Leaf cells
 leaf       size (um)            area (um2)     devices and ports matched by LVS
 =========  ===================  =============  =======================================
 ref        186.87 x 50.215      9,385          21 devices, 6 ports
-startup    70.5 x 27.455        1,936          16 devices, 6 ports
+startup    79.15 x 29.86        2,364          23 devices, 7 ports
 ea         124.0 x 35.5         4,404          21 devices, 7 ports
 =========  ===================  =============  =======================================
 
-The three leaves hold 15,725 um2. Sizes are printed by ``make layout``, areas by signoff's LVS.
+The three leaves hold 16,153 um2. Sizes are printed by ``make layout``, areas by signoff's LVS.
 
 Layers are used the same way in every leaf. Metal1 stays inside the devices, the guard rings, the
 gate lines that join facing rows, and short local links. Metal2 carries vertical drops from a pin to a
 channel, metal3 the horizontal tracks in the channels between rows, and metal4 the straps between
 channels and the ports. Every row of NMOS sits in a ring of substrate taps on gnd, and every row of
 PMOS in one n-well with a ring of well taps on the leaf's PMOS bulk (vdd for ref, vin for startup and
-ea). Each matched row has a dummy at each end with every terminal tied to its ring, and every unit of
-a matched group has its drain on the same side.
+ea). The start-up's xmrp has its bulk on vout and sits in a second n-well of its own. Each matched
+row has a dummy at each end with every terminal tied to its ring, and every unit of a matched group
+has its drain on the same side.
 
 Reference
 ---------
@@ -83,10 +84,14 @@ cascodes            xm1c and xm2c side by side
 Start-up
 --------
 
-One ring of substrate taps holds xmv and xmvd side by side (eight 10u/1u fingers each), then xms2
-under xmbd, and xmis under the small row of xmsw, xms1, xmk and xmkl. The n-well ring over the middle
-holds xmlk and the chain xmb1 to xmb5. The 25.8 um enable capacitor sits to the left. kick and gate
-leave on short metal3 tracks at the right edge.
+The bottom ring of substrate taps holds xmv and xmvd side by side (eight 10u/1u fingers each), then
+xms2 (eight 5u/1u fingers) under the small row of xmsw, xms1, xmrn and xmk, and at the right end a
+column of the 1u/10u devices xmis, xmik and xmkl. The lower gate contacts of xms2 and the lower gate
+strip of xmis share one isense bar. A second ring over the left holds the hold pair, xmh1 and xmh2
+(two and sixteen 5u/1u fingers), beside xmbd. xmrp sits above it in an n-well ring on vout. The vin
+n-well ring over the right holds the chain xmb1 to xmb5 under the leakers xmlk and xmlks, and the
+6 um kick capacitor xcks lies over that ring. The 25.8 um enable capacitor sits to the left.
+isense, vref, gate and kick leave on short metal3 tracks at the right edge.
 
 Checks
 ------
