@@ -21,17 +21,17 @@ leaf       size (um)            area (um2)     devices and ports matched by LVS
 =========  ===================  =============  =======================================
 ref        186.87 x 50.215      9,385          21 devices, 6 ports
 startup    70.5 x 27.455        1,936          16 devices, 6 ports
-ea         124.0 x 35.5         4,404          21 devices, 7 ports
+ea         164.34 x 35.5        5,836          37 devices, 8 ports
 =========  ===================  =============  =======================================
 
-The three leaves hold 15,725 um2. Sizes are printed by ``make layout``, areas by signoff's LVS.
+The three leaves hold 17,157 um2. Sizes are printed by ``make layout``, areas by signoff's LVS.
 
 Layers are used the same way in every leaf. Metal1 stays inside the devices, the guard rings, the
 gate lines that join facing rows, and short local links. Metal2 carries vertical drops from a pin to a
 channel, metal3 the horizontal tracks in the channels between rows, and metal4 the straps between
 channels and the ports. Every row of NMOS sits in a ring of substrate taps on gnd, and every row of
 PMOS in one n-well with a ring of well taps on the leaf's PMOS bulk (vdd for ref, vin for startup and
-ea). Each matched row has a dummy at each end with every terminal tied to its ring, and every unit of
+ea). The two PMOS devices of ea whose bulk is vout have an n-well and ring of their own. Each matched row has a dummy at each end with every terminal tied to its ring, and every unit of
 a matched group has its drain on the same side.
 
 Reference
@@ -64,20 +64,32 @@ Error amplifier
 ---------------
 
 From bottom to top: the nn mirror beside the cascode-bias diode chain, the input pair with the
-cascodes and the ibias mirror, the PMOS mirror with the adaptive-bias replica, and the np mirror. The
-channel under the pair carries nn, ncas, casc, tail and d1, and fb and vref run over the pair to the
-left edge. out runs under the PMOS mirror, over the substrate, so its capacitance to vin stays near
-4 fF (12 fF in all); casc carries about 10 fF.
+cascodes and the ibias mirror, the PMOS mirror row, and the np mirror. The PMOS mirror row continues
+to the right with the adaptive-bias replica, the brake mirror, a ring that holds the brake's pull-up
+with its diode and the tracker's diode xtd, and the tracker pair xtm and xtp. That pair has its bulk
+on vout, so it sits in an n-well of its own, 1.9 um from the vin well. The brake sink has a ring of
+its own between the ibias mirror and the brake mirror, with the drain of xkqd straight under that of
+xkq. xcf (18.3 um) lies over the brake mirror and xcy (10 um) over the pull-up ring.
+
+The channel under the pair carries nn, ncas, casc, tail and d1, and fb and vref run over the pair to
+the left edge. The channel over the ibias mirror carries y, d3, pb, vout, d4 and p to the rings on the
+right. d4 leaves xtk over the cascodes and drops between the cascode and ibias rings, because it
+would otherwise run beside out for 100 um. out runs under the PMOS rows as far as the pull-up, over the
+substrate, so its capacitance to vin stays near 6 fF (20 fF in all); casc carries about 14 fF.
 
 ==================  ============================================================================
 group               arrangement
 ==================  ============================================================================
 input pair          two 5u/5u units each: ``D xm1 xm2 xm2 xm1 D``
 PMOS mirror         two 1u/10u units each: ``D xmp1 xmp2 xmp2 xmp1 D``
-ibias mirror        ``D xmnp xmb xmt xmtc D``, each at its schematic width
+ibias mirror        ``D xmnp xmb xmt xmtc xts xto xkb D``, each at its schematic width
 nn mirror           ``D xmn xmnd xmn xmn D`` (1u units)
 np mirror           ``D xmpn xmps xmpd xmps xmpd xmps xmpd xmcb D`` (1u units)
-cascodes            xm1c and xm2c side by side
+cascodes            xm1c, xm2c and xtk side by side on one gate line
+brake mirror        ``D xkq xkd xkt D``, with 1u/10u dummies
+brake sink          ``D xkqd xkm D`` (1u/2u units)
+tracker             xtd at the right end of its vin ring, beside xtm in ``xtm xtp`` on vout, the gate
+                    strips of both rings at one height
 ==================  ============================================================================
 
 Start-up

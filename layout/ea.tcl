@@ -1,9 +1,13 @@
 # Floorplan, rows from bottom to top:
 #   nn mirror (xmn, xmnd) | cascode bias diode chain (xmcd4 .. xmcd1)
-#   input pair (xm1, xm2) | cascodes (xm1c, xm2c) | ibias mirror (xmnp, xmb, xmt, xmtc)
-#   pmos mirror (xmp1, xmp2) | adaptive bias (xmr)
+#   input pair (xm1, xm2) | cascodes (xm1c, xm2c, xtk) |
+#     ibias mirror (xmnp, xmb, xmt, xmtc, xts, xto, xkb)
+#   brake sink (xkqd, xkm), under the brake mirror
+#   pmos mirror (xmp1, xmp2) | adaptive bias (xmr) | brake mirror (xkq, xkd, xkt) |
+#     pull-up and tracker diode (xkpu, xkpd, xtd) | tracker on vout (xtm, xtp)
 #   np mirror (xmpn, xmps, xmpd, xmcb)
-# The channel under the pair carries nn, ncas, casc, tail and d1; out runs under the pmos mirror, off
+# xcf sits over the brake mirror and xcy over the pull-up and the tracker.
+# The channel under the pair carries nn, ncas, casc, tail and d1; out runs under the pmos mirrors, off
 # the well. Sources and dummies are tied straight to their own ring.
 
 namespace eval ea {}
@@ -75,6 +79,14 @@ proc ea::gates {first last g} {
     lay::fill metal1 [ea::x $first] [expr {$g - 0.08}] [ea::x $last] [expr {$g + 0.08}]
 }
 
+# A metal1 stub up from a short gate's top contact, with a via1 at height g + 0.5. A via on the contact
+# itself would come within 0.18 um of the drain strip.
+proc ea::stub {pin g} {
+    set x [ea::x $pin]
+    lay::fill metal1 [expr {$x - 0.13}] $g [expr {$x + 0.13}] [expr {$g + 0.62}]
+    lay::via 1 $x [expr {$g + 0.5}]
+}
+
 # device cells, all drawn before the first placement
 set pair [lay::mos sg13_hv_nmos 5 5]
 set nunit [lay::mos sg13_hv_nmos 1 10]
@@ -86,6 +98,14 @@ set casc2 [lay::mos sg13_hv_nmos 10 2 2]
 set punit [lay::mos sg13_hv_pmos 1 10]
 set pcasc [lay::mos sg13_hv_pmos 0.5 10]
 set prep [lay::mos sg13_hv_pmos 0.67 1]
+set ntrack [lay::mos sg13_hv_nmos 5 0.5 4]
+set nsink [lay::mos sg13_hv_nmos 1 2]
+set pdiode [lay::mos sg13_hv_pmos 0.3 0.5 1 {botc 0}]
+set ptrack [lay::mos sg13_hv_pmos 2 0.5 1 {botc 0}]
+set pbrake [lay::mos sg13_hv_pmos 1 0.5 1 {botc 0}]
+set ppull [lay::mos sg13_hv_pmos 5 0.5 1 {botc 0}]
+set ycap [lay::cmim 10 10]
+set fcap [lay::cmim 18.3 18.3]
 
 # gaps between device extents (a pmos extent holds its own n-well), ring bottoms
 set ngap 0.62
@@ -94,6 +114,7 @@ set r1 0.0
 set r2 7.6
 set r3 23.34
 set r4 29.98
+set r5 16.4
 
 # nn mirror, the diode second so that each copy sits beside it or one away
 lassign [ea::row p 0 $r1 $ngap [list dn1 $nunit 1 xmn_0 $nunit 1 xmnd $nunit 1 xmn_1 $nunit 1 \
@@ -107,12 +128,15 @@ lassign [ea::row p [expr {$nx + 2}] $r1 $ngap [list xmcd4 $nunit 1 xmcd3 $nunit 
 lassign [ea::row p 0 $r2 $ngap [list dp1 $pair 5 xm1_0 $pair 5 xm2_0 $pair 5 xm2_1 $pair 5 \
     xm1_1 $pair 5 dp2 $pair 5]] px py gp
 
-# cascodes
-lassign [ea::row p [expr {$px + 2}] $r2 $ngap [list xm1c $casc1 4 xm2c $casc2 10]] kx ky gk
+# cascodes, and the tracker's feed into casc on the same gate line
+lassign [ea::row p [expr {$px + 2}] $r2 $ngap [list xm1c $casc1 4 xm2c $casc2 10 xtk $ntrack 5]] kx ky gk
 
-# ibias mirror
-lassign [ea::row p [expr {$kx + 2}] $r2 $ngap [list db1 $nbias 2 xmnp $nbuf 3 xmb $nbias 2 \
-    xmt $nbias 2 xmtc $ntail 0.5 db2 $nbias 2]] bx by gb
+# ibias mirror, the tracker's and the brake's copies last
+# The ring starts 4 um right of the cascodes, so that the drain of xmnp rises onto a gate contact of the
+# np row rather than beside a source strip there.
+set bx0 [expr {$kx + 4}]
+lassign [ea::row p $bx0 $r2 $ngap [list db1 $nbias 2 xmnp $nbuf 3 xmb $nbias 2 \
+    xmt $nbias 2 xmtc $ntail 0.5 xts $nbias 2 xto $ntail 0.5 xkb $ntail 0.5 db2 $nbias 2]] bx by gb
 
 # pmos mirror: two 1u units each, A B B A between dummies
 lassign [ea::row n 0 $r3 $pgap [list dm1 $punit 1 xmp1_0 $punit 1 xmp2_0 $punit 1 xmp2_1 $punit 1 \
@@ -121,13 +145,46 @@ lassign [ea::row n 0 $r3 $pgap [list dm1 $punit 1 xmp1_0 $punit 1 xmp2_0 $punit 
 # adaptive bias
 lassign [ea::row n [expr {$mx + 2}] $r3 $pgap [list xmr $prep 0.67]] rx ry gr
 
+# brake mirror, the diode in the middle
+set kx0 [expr {$rx + 2}]
+lassign [ea::row n $kx0 $r3 $pgap [list dk1 $punit 1 xkq $pcasc 0.5 xkd $punit 1 xkt $punit 1 \
+    dk2 $punit 1]] qx qy gq
+
+# pull-up, its diode, and the tracker's diode at the right end beside xtm
+set ux0 [expr {$qx + 2}]
+lassign [ea::row n $ux0 $r3 $pgap [list xkpu $ppull 5 xkpd $pbrake 1 xtd $pdiode 0.3]] ux uy gu
+
+# tracker on vout, in a well of its own 1.9 um from the vin well, its gate strips at the height of xtd's
+set vx0 [expr {$ux + 3.54}]
+set vy0 [expr {$gu - 1 - (1.0 + 0.22 - [lindex $lay::devbox($ptrack) 1])}]
+lassign [ea::row n $vx0 $vy0 $pgap [list xtm $ptrack 2 xtp $ptrack 2]] vx vy gv
+
+# With botc 0 the generator centres each cell on what is left, so the gate strips of these two rings sit
+# below the rows' gate line by half the missing contact.
+set gu [expr {$gu + ([lindex $lay::devbox($ppull) 1] + [lindex $lay::devbox($ppull) 3]) / 2.0}]
+set gv [expr {$gv + ([lindex $lay::devbox($ptrack) 1] + [lindex $lay::devbox($ptrack) 3]) / 2.0}]
+
+# brake sink, its drain under xkq so that q rises straight into it
+lassign $lay::devbox($nsink) left - right
+set drain [lindex [dict get $lay::devpins($nsink) D] 0]
+set sx0 [expr {[ea::x xkq.D] - 1 - ($right - $left) - $ngap - ($drain - $left)}]
+lassign [ea::row p $sx0 $r5 $ngap [list dq1 $nsink 1 xkqd $nsink 1 xkm $nsink 1 dq2 $nsink 1]] sqx sqy gsq
+
 # np mirror, the diode and the out copy alternating
 lassign [ea::row n 0 $r4 $pgap [list ds1 $punit 1 xmpn $punit 1 xmps_0 $punit 1 xmpd_0 $punit 1 \
     xmps_1 $punit 1 xmpd_1 $punit 1 xmps_2 $punit 1 xmpd_2 $punit 1 xmcb $pcasc 0.5 ds2 $punit 1]] sx sy gs
 
-# one n-well under both pmos rows, out to the rings' own well edges
-lay::fill nwell -0.82 [expr {$r3 - 0.82}] [expr {$rx + 0.82}] $r4
+# one n-well under the vin rows, out to the rings' own well edges, and the vout well apart
+lay::fill nwell -0.82 [expr {$r3 - 0.82}] [expr {$ux + 0.82}] $r4
 lay::fill nwell -0.82 [expr {$r4 - 0.82}] [expr {$sx + 0.82}] [expr {$sy + 0.82}]
+lay::fill nwell [expr {$ux0 - 0.82}] [expr {$r3 - 0.82}] [expr {$ux + 0.82}] [expr {$uy + 0.82}]
+lay::fill nwell [expr {$vx0 - 0.82}] [expr {$vy0 - 0.82}] [expr {$vx + 0.82}] [expr {$vy + 0.82}]
+
+# capacitors: xcf's bottom plate over the drain of xkq, xcy's over the left side of the pull-up ring
+set xcf [expr {[ea::x xkq.D] - [lindex [dict get $lay::devpins($fcap) bot] 0]}]
+lay::place xcf $fcap $xcf 24.0
+set xcy [expr {$ux0 - [lindex [dict get $lay::devpins($ycap) bot] 0]}]
+lay::place xcy $ycap $xcy 29.0
 
 # channel heights: nn and ncas, casc, tail, d1 under the pair; fb and vref over it; out under the
 # pmos mirror; nn and ncas again between the pmos rows
@@ -140,41 +197,64 @@ set tv 17.0
 set to 21.8
 set tp [expr {$r4 - 1.2}]
 
+# channel heights on the right, over the ibias mirror and around the brake sink
+set track(y) 14.0
+set track(d3) 14.8
+set track(pb) 15.6
+set track(vout) 17.0
+set track(d4) 18.2
+set track(p) 20.2
+
 # gnd
 foreach inst {xmn_0 xmnd xmn_1 xmn_2} {ea::jump $inst.S $r1}
-foreach inst {xmnp xmb xmt xmtc} {ea::jump $inst.S $r2}
+foreach inst {xmnp xmb xmt xmtc xts xto xkb} {ea::jump $inst.S $r2}
+foreach inst {xkqd xkm} {ea::jump $inst.S $r5}
 ea::dummy dn1 $gn 0
 ea::dummy dn2 $gn $nx
 ea::dummy dp1 $gp 0
 ea::dummy dp2 $gp $px
-ea::dummy db1 $gb [expr {$kx + 2}]
+ea::dummy db1 $gb $bx0
 ea::dummy db2 $gb $bx
+ea::dummy dq1 $gsq $sx0
+ea::dummy dq2 $gsq $sqx
 lay::wire metal1 0 $ny 0 $r2
 lay::wire metal1 $nx 0.9 [expr {$nx + 2}] 0.9
 lay::wire metal1 $px 8.5 [expr {$px + 2}] 8.5
-lay::wire metal1 $kx 8.5 [expr {$kx + 2}] 8.5
+lay::wire metal1 $kx 8.5 $bx0 8.5
+lay::wire metal1 $sx0 $by $sx0 $r5
 lay::stack 3 $r1 1 3
 lay::stack [expr {$cx - 3}] $r1 1 3
 lay::track $r1 0 $cx
 lay::portlabel gnd metal3 1 $r1
 
 # vin
-foreach inst {xmp1_0 xmp2_0 xmp2_1 xmp1_1 xmr} {ea::jump $inst.S $r3}
+foreach inst {xmp1_0 xmp2_0 xmp2_1 xmp1_1 xmr xkq xkd xkt xkpu xkpd} {ea::jump $inst.S $r3}
+# The source strip of the 0.3u diode is too short for a via clear of its gate, so it runs on metal1 to the
+# ring at the strip's own top edge.
+lassign [lay::pin xtd.S] x y
+lay::fill metal1 $x [expr {$y - 0.2}] $ux [expr {$y + 0.075}]
 foreach inst {xmpn xmps_0 xmpd_0 xmps_1 xmpd_1 xmps_2 xmpd_2 xmcb} {ea::jump $inst.S $sy}
 ea::dummy dm1 $gm 0
 ea::dummy dm2 $gm $mx
+ea::dummy dk1 $gq $kx0
+ea::dummy dk2 $gq $qx
 ea::dummy ds1 $gs 0
 ea::dummy ds2 $gs $sx
 lay::wire metal1 $mx [expr {$r3 + 0.96}] [expr {$mx + 2}] [expr {$r3 + 0.96}]
+lay::wire metal1 $rx [expr {$r3 + 0.96}] $kx0 [expr {$r3 + 0.96}]
+lay::wire metal1 $qx [expr {$r3 + 0.96}] $ux0 [expr {$r3 + 0.96}]
 lay::wire metal1 0 $my 0 $r4
 lay::wire metal1 $rx $ry $rx $r4
 lay::stack 3 $sy 1 3
 lay::stack [expr {$sx - 3}] $sy 1 3
 lay::track $sy 0 $sx
 lay::portlabel vin metal3 1 $sy
+lassign [lay::pin xcy.bot] x y
+lay::stack $x [expr {$y - 1}] 1 4
+lay::wire metal4 $x [expr {$y - 1}] $x $y
 
 # ibias
-ea::gates xmnp.G xmtc.G $gb
+ea::gates xmnp.G xkb.G $gb
 ea::diode xmb.D $gb
 ea::jump xmr.D $gb
 set x [ea::x xmr.D]
@@ -204,7 +284,10 @@ foreach {upper lower} {xmcd4 xmcd3 xmcd3 xmcd2 xmcd2 xmcd1} {
     lay::fill metal1 $x [expr {$y - 0.15}] [ea::x $lower.D] [expr {$y + 0.15}]
 }
 ea::diode xmcd1.S $gc
-ea::gates xm1c.G xm2c.G1 $gk
+ea::gates xm1c.G xtk.G3 $gk
+# the bottom gate contacts of xtk are too small alone, so they are joined too
+set bottom [expr {$gk - 5.44}]
+lay::fill metal1 [ea::x xtk.G0] [expr {$bottom - 0.08}] [ea::x xtk.G3] [expr {$bottom + 0.08}]
 ea::drop xmcd4.G $tn 74.0
 set bottom [expr {$gk - 10.44}]
 lay::via 1 49.7 $bottom
@@ -216,8 +299,8 @@ lay::track $tp 92.0 [ea::x xmcb.D]
 ea::drop xmcb.D $tp
 
 # casc
-foreach pin {xmn_0.D xmn_1.D xmn_2.D xm2_0.D xm2_1.D xm2c.S1} {ea::drop $pin $tc}
-lay::track $tc [ea::x xmn_0.D] [ea::x xm2c.S1]
+foreach pin {xmn_0.D xmn_1.D xmn_2.D xm2_0.D xm2_1.D xm2c.S1 xtk.S1 xtk.S3} {ea::drop $pin $tc}
+lay::track $tc [ea::x xmn_0.D] [ea::x xtk.S3]
 lay::portlabel casc metal3 30.0 $tc
 
 # d1
@@ -246,11 +329,79 @@ ea::diode xmp1_1.D $gm
 ea::jump xm1c.D $gm
 
 # out, with the second drain of xm2c (it carries no label) beside the first
-foreach pin {xmp2_0.D xmp2_1.D xmps_0.D xmps_1.D xmps_2.D xm2c.D0 xmr.G} {ea::drop $pin $to}
+foreach pin {xmp2_0.D xmp2_1.D xmps_0.D xmps_1.D xmps_2.D xm2c.D0 xmr.G xkpu.D} {ea::drop $pin $to}
 lassign [lay::pin xm2c.S1] x y
 set x [expr {$x + 2.38}]
 lay::via 1 $x $y
 lay::wire metal2 $x $y $x $to
 lay::via 2 $x $to
-lay::track $to [ea::x xmp2_0.D] [ea::x xmr.G]
+lay::track $to [ea::x xmp2_0.D] [ea::x xkpu.D]
 lay::portlabel out metal3 60.0 $to
+
+# y, with xtm's gate bridged over the two rings on metal2 and xcy's top plate on the bridge
+set bridge [expr {$gu + 0.5}]
+ea::diode xtd.D $gu
+ea::stub xtd.G $gu
+ea::stub xtm.G $gv
+lay::wire metal2 [ea::x xtd.G] $bridge [ea::x xtm.G] $bridge
+lassign [lay::pin xcy.top] x y
+lay::stack $x $bridge 2 4
+lay::wire metal4 $x $y $x $bridge
+foreach pin {xts.D xtd.D} {ea::drop $pin $track(y)}
+lay::track $track(y) [ea::x xts.D] [ea::x xtd.D]
+
+# d3
+foreach pin {xto.D xtm.D xtp.S} {ea::drop $pin $track(d3)}
+lay::track $track(d3) [ea::x xto.D] [ea::x xtp.S]
+
+# d4, from every drain of xtk (the last one carries no label) over the cascodes, and down between the
+# rings so that it does not run beside out
+set up [expr {$to - 0.8}]
+set x [expr {2 * [ea::x xtk.D2] - [ea::x xtk.D0]}]
+lassign [lay::pin xtk.D2] - y
+lay::via 1 $x $y
+lay::wire metal2 $x $y $x $up
+lay::via 2 $x $up
+foreach pin {xtk.D0 xtk.D2} {ea::drop $pin $up}
+set x [expr {($kx + $bx0) / 2.0}]
+lay::track $up [ea::x xtk.D0] $x
+lay::via 2 $x $up
+lay::wire metal2 $x $up $x $track(d4)
+lay::via 2 $x $track(d4)
+ea::drop xtp.D $track(d4)
+lay::track $track(d4) $x [ea::x xtp.D]
+
+# gnd on the gate of xtp, down to the ibias ring between the source drop of xtp and the ring
+set x [expr {$vx - 0.92}]
+ea::stub xtp.G $gv
+lay::wire metal2 [ea::x xtp.G] $bridge $x $bridge
+lay::wire metal2 $x $bridge $x $by
+lay::via 1 $x $by
+
+# vout: xtm's source, the ring of its well and xcf's top plate
+ea::drop xtm.S $track(vout)
+lay::via 1 [ea::x xtm.S] $vy0
+lassign [lay::pin xcf.top] x y
+lay::strap $x $track(vout) $y $track(vout)
+lay::track $track(vout) $x [ea::x xtm.S]
+lay::portlabel vout metal3 [expr {$x + 20.0}] $track(vout)
+
+# pb
+ea::gates xkq.G xkt.G $gq
+ea::diode xkd.D $gq
+foreach pin {xkb.D xkd.D} {ea::drop $pin $track(pb)}
+lay::track $track(pb) [ea::x xkd.D] [ea::x xkb.D]
+
+# q, straight down from xkq into the sink's diode, and xcf's bottom plate
+ea::gates xkqd.G xkm.G $gsq
+ea::diode xkqd.D $gsq
+ea::jump xkq.D [lindex [lay::pin xkqd.D] 1]
+lassign [lay::pin xcf.bot] x y
+lay::stack $x [expr {$r3 - 0.34}] 2 4
+lay::wire metal4 $x [expr {$r3 - 0.34}] $x $y
+
+# p
+ea::gates xkpu.G xkpd.G $gu
+ea::diode xkpd.D $gu
+foreach pin {xkm.D xkt.D xkpd.D} {ea::drop $pin $track(p)}
+lay::track $track(p) [ea::x xkm.D] [ea::x xkpd.D]
