@@ -371,12 +371,16 @@ lay::via 2 $x $track(d4)
 ea::drop xtp.D $track(d4)
 lay::track $track(d4) $x [ea::x xtp.D]
 
-# gnd on the gate of xtp, down to the ibias ring between the source drop of xtp and the ring
-set x [expr {$vx - 0.92}]
+# casc on the gate of xtp, up from the last source of xtk and along a track of its own, between the
+# ibias label and p; at xtp it comes down outside the drops of xtp's drain and source
+set tk [expr {$track(d4) + 1.4}]
+ea::drop xtk.S3 $tk
 ea::stub xtp.G $gv
-lay::wire metal2 [ea::x xtp.G] $bridge $x $bridge
-lay::wire metal2 $x $bridge $x $by
-lay::via 1 $x $by
+set x [expr {[ea::x xtp.S] + 0.6}]
+lay::wire metal2 [ea::x xtp.G] [expr {$gv + 0.5}] $x [expr {$gv + 0.5}]
+lay::wire metal2 $x [expr {$gv + 0.5}] $x $tk
+lay::via 2 $x $tk
+lay::track $tk [ea::x xtk.S3] $x
 
 # vout: xtm's source, the ring of its well and xcf's top plate
 ea::drop xtm.S $track(vout)

@@ -57,7 +57,7 @@ xtm d3 y vout vout sg13_hv_pmos w=2u l=0.5u
 * xto takes the first 5 nA, so the exponential tail of xtm at the slow corner's 0.24 V of headroom
 * never reaches casc, where a nanoamp cost 40 dB of supply rejection
 xto d3 ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
-xtp d4 gnd d3 vout sg13_hv_pmos w=2u l=0.5u
+xtp d4 casc d3 vout sg13_hv_pmos w=2u l=0.5u
 * xtk shares the output cascode's gate, so it lifts casc only to where xm2c passes a small share
 xtk d4 ncas casc gnd sg13_hv_nmos w=20u l=0.5u ng=4
 
