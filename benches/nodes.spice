@@ -7,7 +7,7 @@
 .param ns_vin=0 ns_vout=0 ns_gate=0 ns_casc=0 ns_fb=0
 .param ns_vref=0 ns_ibias=0 ns_isense=0 ns_kick=0
 .param ns_ea_tail=0 ns_ea_d1=0 ns_ea_dm=0 ns_ea_ncas=0 ns_ea_np=0 ns_ea_nc1=0 ns_ea_nc2=0 ns_ea_nc3=0
-.param ns_ea_y=0 ns_ea_d3=0 ns_ea_d4=0 ns_ea_pb=0 ns_ea_q=0 ns_ea_p=0
+.param ns_ea_y=0 ns_ea_d3=0 ns_ea_pb=0 ns_ea_q=0 ns_ea_p=0
 .param ns_ref_n1=0 ns_ref_x0=0 ns_ref_x1=0 ns_ref_v1=0 ns_ref_v3=0 ns_ref_s1=0 ns_ref_s2=0 ns_ref_db=0 ns_ref_dd=0
 .param ns_su_en=0 ns_su_nbs=0 ns_su_ed=0 ns_su_ev=0 ns_su_kx=0 ns_su_nb1=0 ns_su_nb2=0 ns_su_nb3=0 ns_su_nb4=0 ns_su_nb5=0
 .param ns_su_ks=0 ns_su_run=0 ns_su_eh=0
@@ -18,7 +18,7 @@
 .nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(xdut.gate)={ns_gate} v(xdut.casc)={ns_casc} v(xdut.fb)={ns_fb}
 .nodeset v(xdut.xcore.vref)={ns_vref} v(xdut.xcore.ibias)={ns_ibias} v(xdut.xcore.isense)={ns_isense} v(xdut.xcore.kick)={ns_kick}
 .nodeset v(xdut.xcore.xea.tail)={ns_ea_tail} v(xdut.xcore.xea.d1)={ns_ea_d1} v(xdut.xcore.xea.dm)={ns_ea_dm} v(xdut.xcore.xea.ncas)={ns_ea_ncas} v(xdut.xcore.xea.np)={ns_ea_np} v(xdut.xcore.xea.nc1)={ns_ea_nc1} v(xdut.xcore.xea.nc2)={ns_ea_nc2} v(xdut.xcore.xea.nc3)={ns_ea_nc3}
-.nodeset v(xdut.xcore.xea.y)={ns_ea_y} v(xdut.xcore.xea.d3)={ns_ea_d3} v(xdut.xcore.xea.d4)={ns_ea_d4} v(xdut.xcore.xea.pb)={ns_ea_pb} v(xdut.xcore.xea.q)={ns_ea_q} v(xdut.xcore.xea.p)={ns_ea_p}
+.nodeset v(xdut.xcore.xea.y)={ns_ea_y} v(xdut.xcore.xea.d3)={ns_ea_d3} v(xdut.xcore.xea.pb)={ns_ea_pb} v(xdut.xcore.xea.q)={ns_ea_q} v(xdut.xcore.xea.p)={ns_ea_p}
 .nodeset v(xdut.xcore.xref.n1)={ns_ref_n1} v(xdut.xcore.xref.x0)={ns_ref_x0} v(xdut.xcore.xref.x1)={ns_ref_x1} v(xdut.xcore.xref.v1)={ns_ref_v1} v(xdut.xcore.xref.v3)={ns_ref_v3} v(xdut.xcore.xref.s1)={ns_ref_s1} v(xdut.xcore.xref.s2)={ns_ref_s2} v(xdut.xcore.xref.db)={ns_ref_db} v(xdut.xcore.xref.dd)={ns_ref_dd}
 .nodeset v(xdut.xcore.xstartup.en)={ns_su_en} v(xdut.xcore.xstartup.nbs)={ns_su_nbs} v(xdut.xcore.xstartup.ed)={ns_su_ed} v(xdut.xcore.xstartup.ev)={ns_su_ev} v(xdut.xcore.xstartup.kx)={ns_su_kx} v(xdut.xcore.xstartup.nb1)={ns_su_nb1} v(xdut.xcore.xstartup.nb2)={ns_su_nb2} v(xdut.xcore.xstartup.nb3)={ns_su_nb3} v(xdut.xcore.xstartup.nb4)={ns_su_nb4} v(xdut.xcore.xstartup.nb5)={ns_su_nb5}
 .nodeset v(xdut.xcore.xstartup.ks)={ns_su_ks} v(xdut.xcore.xstartup.run)={ns_su_run} v(xdut.xcore.xstartup.eh)={ns_su_eh}
@@ -30,7 +30,7 @@
 .save v(vin) v(vout) v(xdut.gate) v(xdut.casc) v(xdut.fb)
 .save v(xdut.xcore.vref) v(xdut.xcore.ibias) v(xdut.xcore.isense) v(xdut.xcore.kick)
 .save v(xdut.xcore.xea.tail) v(xdut.xcore.xea.d1) v(xdut.xcore.xea.dm) v(xdut.xcore.xea.ncas) v(xdut.xcore.xea.np) v(xdut.xcore.xea.nc1) v(xdut.xcore.xea.nc2) v(xdut.xcore.xea.nc3)
-.save v(xdut.xcore.xea.y) v(xdut.xcore.xea.d3) v(xdut.xcore.xea.d4) v(xdut.xcore.xea.pb) v(xdut.xcore.xea.q) v(xdut.xcore.xea.p)
+.save v(xdut.xcore.xea.y) v(xdut.xcore.xea.d3) v(xdut.xcore.xea.pb) v(xdut.xcore.xea.q) v(xdut.xcore.xea.p)
 .save v(xdut.xcore.xref.n1) v(xdut.xcore.xref.x0) v(xdut.xcore.xref.x1) v(xdut.xcore.xref.v1) v(xdut.xcore.xref.v3) v(xdut.xcore.xref.s1) v(xdut.xcore.xref.s2) v(xdut.xcore.xref.db) v(xdut.xcore.xref.dd)
 .save v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs) v(xdut.xcore.xstartup.ed) v(xdut.xcore.xstartup.ev) v(xdut.xcore.xstartup.kx) v(xdut.xcore.xstartup.nb1) v(xdut.xcore.xstartup.nb2) v(xdut.xcore.xstartup.nb3) v(xdut.xcore.xstartup.nb4) v(xdut.xcore.xstartup.nb5)
 .save v(xdut.xcore.xstartup.ks) v(xdut.xcore.xstartup.run) v(xdut.xcore.xstartup.eh)
@@ -43,7 +43,7 @@
 set opnodes = ( vin vout xdut.gate xdut.casc xdut.fb
 + xdut.xcore.vref xdut.xcore.ibias xdut.xcore.isense xdut.xcore.kick
 + xdut.xcore.xea.tail xdut.xcore.xea.d1 xdut.xcore.xea.dm xdut.xcore.xea.ncas xdut.xcore.xea.np xdut.xcore.xea.nc1 xdut.xcore.xea.nc2 xdut.xcore.xea.nc3
-+ xdut.xcore.xea.y xdut.xcore.xea.d3 xdut.xcore.xea.d4 xdut.xcore.xea.pb xdut.xcore.xea.q xdut.xcore.xea.p
++ xdut.xcore.xea.y xdut.xcore.xea.d3 xdut.xcore.xea.pb xdut.xcore.xea.q xdut.xcore.xea.p
 + xdut.xcore.xref.n1 xdut.xcore.xref.x0 xdut.xcore.xref.x1 xdut.xcore.xref.v1 xdut.xcore.xref.v3 xdut.xcore.xref.s1 xdut.xcore.xref.s2 xdut.xcore.xref.db xdut.xcore.xref.dd
 + xdut.xcore.xstartup.en xdut.xcore.xstartup.nbs xdut.xcore.xstartup.ed xdut.xcore.xstartup.ev xdut.xcore.xstartup.kx xdut.xcore.xstartup.nb1 xdut.xcore.xstartup.nb2 xdut.xcore.xstartup.nb3 xdut.xcore.xstartup.nb4 xdut.xcore.xstartup.nb5
 + xdut.xcore.xstartup.ks xdut.xcore.xstartup.run xdut.xcore.xstartup.eh
@@ -53,7 +53,7 @@ set opnodes = ( vin vout xdut.gate xdut.casc xdut.fb
 set opparams = ( ns_vin ns_vout ns_gate ns_casc ns_fb
 + ns_vref ns_ibias ns_isense ns_kick
 + ns_ea_tail ns_ea_d1 ns_ea_dm ns_ea_ncas ns_ea_np ns_ea_nc1 ns_ea_nc2 ns_ea_nc3
-+ ns_ea_y ns_ea_d3 ns_ea_d4 ns_ea_pb ns_ea_q ns_ea_p
++ ns_ea_y ns_ea_d3 ns_ea_pb ns_ea_q ns_ea_p
 + ns_ref_n1 ns_ref_x0 ns_ref_x1 ns_ref_v1 ns_ref_v3 ns_ref_s1 ns_ref_s2 ns_ref_db ns_ref_dd
 + ns_su_en ns_su_nbs ns_su_ed ns_su_ev ns_su_kx ns_su_nb1 ns_su_nb2 ns_su_nb3 ns_su_nb4 ns_su_nb5
 + ns_su_ks ns_su_run ns_su_eh

@@ -1,10 +1,10 @@
 # Floorplan, rows from bottom to top:
 #   nn mirror (xmn, xmnd) | cascode bias diode chain (xmcd4 .. xmcd1)
-#   input pair (xm1, xm2) | cascodes (xm1c, xm2c, xtk) |
+#   input pair (xm1, xm2) | cascodes (xm1c, xm2c) and the tracker's diode into casc (xtk) |
 #     ibias mirror (xmnp, xmb, xmt, xmtc, xts, xto, xkb)
 #   brake sink (xkqd, xkm), under the brake mirror
 #   pmos mirror (xmp1, xmp2) | adaptive bias (xmr) | brake mirror (xkq, xkd, xkt) |
-#     pull-up and tracker diode (xkpu, xkpd, xtd) | tracker on vout (xtm, xtp)
+#     pull-up and tracker diode (xkpu, xkpd, xtd) | tracker on vout (xtm)
 #   np mirror (xmpn, xmps, xmpd, xmcb)
 # xcf sits over the brake mirror and xcy over the pull-up and the tracker.
 # The channel under the pair carries nn, ncas, casc, tail and d1; out runs under the pmos mirrors, off
@@ -157,7 +157,7 @@ lassign [ea::row n $ux0 $r3 $pgap [list xkpu $ppull 5 xkpd $pbrake 1 xtd $pdiode
 # tracker on vout, in a well of its own 1.9 um from the vin well, its gate strips at the height of xtd's
 set vx0 [expr {$ux + 3.54}]
 set vy0 [expr {$gu - 1 - (1.0 + 0.22 - [lindex $lay::devbox($ptrack) 1])}]
-lassign [ea::row n $vx0 $vy0 $pgap [list xtm $ptrack 2 xtp $ptrack 2]] vx vy gv
+lassign [ea::row n $vx0 $vy0 $pgap [list xtm $ptrack 2]] vx vy gv
 
 # With botc 0 the generator centres each cell on what is left, so the gate strips of these two rings sit
 # below the rows' gate line by half the missing contact.
@@ -202,7 +202,6 @@ set track(y) 14.0
 set track(d3) 14.8
 set track(pb) 15.6
 set track(vout) 17.0
-set track(d4) 18.2
 set track(p) 20.2
 
 # gnd
@@ -284,10 +283,7 @@ foreach {upper lower} {xmcd4 xmcd3 xmcd3 xmcd2 xmcd2 xmcd1} {
     lay::fill metal1 $x [expr {$y - 0.15}] [ea::x $lower.D] [expr {$y + 0.15}]
 }
 ea::diode xmcd1.S $gc
-ea::gates xm1c.G xtk.G3 $gk
-# the bottom gate contacts of xtk are too small alone, so they are joined too
-set bottom [expr {$gk - 5.44}]
-lay::fill metal1 [ea::x xtk.G0] [expr {$bottom - 0.08}] [ea::x xtk.G3] [expr {$bottom + 0.08}]
+ea::gates xm1c.G xm2c.G1 $gk
 ea::drop xmcd4.G $tn 74.0
 set bottom [expr {$gk - 10.44}]
 lay::via 1 49.7 $bottom
@@ -350,12 +346,14 @@ lay::wire metal4 $x $y $x $bridge
 foreach pin {xts.D xtd.D} {ea::drop $pin $track(y)}
 lay::track $track(y) [ea::x xts.D] [ea::x xtd.D]
 
-# d3
-foreach pin {xto.D xtm.D xtp.S} {ea::drop $pin $track(d3)}
-lay::track $track(d3) [ea::x xto.D] [ea::x xtp.S]
-
-# d4, from every drain of xtk (the last one carries no label) over the cascodes, and down between the
-# rings so that it does not run beside out
+# d3, with xtk's gates on its drains: from every drain of xtk (the last one carries no label) over the
+# cascodes, and down between the rings so that it does not run beside out
+ea::gates xtk.G0 xtk.G3 $gk
+lassign [lay::pin xtk.D0] x y
+lay::fill metal1 [expr {$x - 0.12}] $y [expr {$x + 0.3}] [expr {$gk + 0.08}]
+# the bottom gate contacts of xtk are too small alone, so they are joined too
+set bottom [expr {$gk - 5.44}]
+lay::fill metal1 [ea::x xtk.G0] [expr {$bottom - 0.08}] [ea::x xtk.G3] [expr {$bottom + 0.08}]
 set up [expr {$to - 0.8}]
 set x [expr {2 * [ea::x xtk.D2] - [ea::x xtk.D0]}]
 lassign [lay::pin xtk.D2] - y
@@ -366,21 +364,10 @@ foreach pin {xtk.D0 xtk.D2} {ea::drop $pin $up}
 set x [expr {($kx + $bx0) / 2.0}]
 lay::track $up [ea::x xtk.D0] $x
 lay::via 2 $x $up
-lay::wire metal2 $x $up $x $track(d4)
-lay::via 2 $x $track(d4)
-ea::drop xtp.D $track(d4)
-lay::track $track(d4) $x [ea::x xtp.D]
-
-# casc on the gate of xtp, up from the last source of xtk and along a track of its own, between the
-# ibias label and p; at xtp it comes down outside the drops of xtp's drain and source
-set tk [expr {$track(d4) + 1.4}]
-ea::drop xtk.S3 $tk
-ea::stub xtp.G $gv
-set x [expr {[ea::x xtp.S] + 0.6}]
-lay::wire metal2 [ea::x xtp.G] [expr {$gv + 0.5}] $x [expr {$gv + 0.5}]
-lay::wire metal2 $x [expr {$gv + 0.5}] $x $tk
-lay::via 2 $x $tk
-lay::track $tk [ea::x xtk.S3] $x
+lay::wire metal2 $x $up $x $track(d3)
+lay::via 2 $x $track(d3)
+foreach pin {xto.D xtm.D} {ea::drop $pin $track(d3)}
+lay::track $track(d3) $x [ea::x xtm.D]
 
 # vout: xtm's source, the ring of its well and xcf's top plate
 ea::drop xtm.S $track(vout)

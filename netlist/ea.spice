@@ -48,7 +48,7 @@ xmr ibias out vin vin sg13_hv_pmos w=0.67u l=1u
 
 * dropout tracker
 * xtm compares vout with a diode below vin and, once vout comes within a few UT of vin, feeds casc
-* through xtk, so in dropout the cascode's sinks and Cc draw from the rail instead of the gate
+* through the diode xtk, so in dropout the cascode's sinks and Cc draw from the rail instead of the gate
 xtd y y vin vin sg13_hv_pmos w=0.3u l=0.5u
 xts y ibias gnd gnd sg13_hv_nmos w=2u l=10u
 * y follows fast input edges through this capacitor rather than through its sink
@@ -57,9 +57,8 @@ xtm d3 y vout vout sg13_hv_pmos w=2u l=0.5u
 * xto takes the first 5 nA, so the exponential tail of xtm at the slow corner's 0.24 V of headroom
 * never reaches casc, where a nanoamp cost 40 dB of supply rejection
 xto d3 ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
-xtp d4 casc d3 vout sg13_hv_pmos w=2u l=0.5u
-* xtk shares the output cascode's gate, so it lifts casc only to where xm2c passes a small share
-xtk d4 ncas casc gnd sg13_hv_nmos w=20u l=0.5u ng=4
+* a diode, so that xto pulling d3 low cannot draw on casc; casc can rise only to a diode below d3
+xtk d3 d3 casc gnd sg13_hv_nmos w=20u l=0.5u ng=4
 
 * overshoot brake
 * vout rising through xcf lifts q above its bias, and once xkm outruns the source at p the

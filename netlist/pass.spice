@@ -3,11 +3,14 @@
 * pass device, 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V in
 xmp vout gate vin vin sg13_hv_pmos w=80u l=1u ng=8
 
-* output capacitor, four 82u x 82u units, 40.3 pF and 26,900 um2
+* output capacitor, five 82u x 82u units, 50.4 pF and 33,620 um2
+* The fifth unit holds the loop gain at 8 uA under 0 dB near 1 MHz with the drawn amplifier, whose
+* tracker and brake lifted it over with four (phase margin 38.8 degrees at slow).
 xco1 vout gnd cap_cmim w=82u l=82u
 xco2 vout gnd cap_cmim w=82u l=82u
 xco3 vout gnd cap_cmim w=82u l=82u
 xco4 vout gnd cap_cmim w=82u l=82u
+xco5 vout gnd cap_cmim w=82u l=82u
 
 * compensation capacitor into the ea's cascode source, 5.2 pF
 xcc vout casc cap_cmim w=58.9u l=58.9u
