@@ -47,7 +47,7 @@ The start-up bench runs at each corner's own supply with no load and 8 uA (``sta
 Loop
 ----
 
-The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 40.3 pF of cap_cmim (26,900 um2) and the tag adds 20 pF.
+The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 50.4 pF of cap_cmim (five 82 um units, 33,620 um2) and the tag adds 20 pF. It was 40.3 pF until the dropout tracker and the brake were drawn into the amplifier, after which the loop gain at 8 uA came back over 0 dB near 0.9 MHz (see the failure notes).
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
@@ -95,7 +95,7 @@ Input below the rail
 
 When vin falls below vout the loop can no longer hold the rail, and what matters is the return: the gate must come back at its working source-gate voltage, because the pass device then carries whatever that voltage allows from the first nanosecond of the edge, and 8 pC above 1.20 V (0.14 V on Cout and the tag at the bcs corner) is all the margin there is. The gate is held by two additions to the amplifier.
 
-The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtp and xtk into casc. xtk shares the output cascode's gate, so it lifts casc only to where xm2c still passes a small share, and in dropout the pair, the buffer's sink and Cc draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits at the edge of saturation and the rail 60 to 90 mV under vin.
+The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtk, a diode from d3 into casc, so that xto pulling d3 low cannot draw on casc and casc rises at most a diode below d3. In dropout the pair, the buffer's sink and Cc then draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits at the edge of saturation and the rail 60 to 90 mV under vin.
 
 The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 0.5 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake adds nothing to the small-signal loop. It takes the life bench's overshoot on a load release at fast from 55 to 42 mV and the rail's peak on a 0.1 us ramp to 3.0 V at slow from 1.35 to 1.30 V.
 

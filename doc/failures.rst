@@ -163,3 +163,12 @@ Larger Cc against the life bench's droop
 
 Cost of the chosen tracker, brake and start-up
    On the same schematic runs the chosen circuit gives a phase margin of 64.9 to 80.5 degrees (the brake and tracker add damping at 8 uA), a least PSRR at 8 uA of 16.5 to 17.4 dB, 1.3 to 1.9 dB below the landed design (0.4 to 0.7 dB of it from xtk's capacitance on casc and ncas), a life bench of 1.062 to 1.295 V (the brake takes the overshoot at fast from 55 to 42 mV), and 251 nA of quiescent current at tt, 31 nA more than before.
+
+Blocking device of the tracker on gnd
+   The tracker first fed casc through a PMOS with its gate on gnd, to keep xto's sink from drawing on casc when the tracker is off. At the fast corner and 70 C that PMOS still conducted with casc, about 0.45 V, on its source, so xto took its 5 nA out of casc, and the amplifier's offset as a follower was 18.4 mV at no load and 10.0 mV at 8 uA (the ea row, schematic and extracted alike). Its gate on casc fixed the offset (0.7 mV), but the drawn route from casc to it coupled 7.3 fF onto the brake's p node. xtk is now a diode from d3 into casc, which cannot conduct backwards, and the PMOS is gone.
+
+Follower offset from an operating point
+   With the diode xtk the ea bench's operating point, the follower alone, failed to converge at tt with no load and at slow with no load in turn, and printed -775 and -1611 mV from the failed solution. The offset is now read at the end of a 2 ms transient that must have settled within 50 uV.
+
+Loop plateau with the drawn amplifier
+   With the tracker and brake drawn, the loop gain at 8 uA lay 1.2 to 1.5 dB over 0 dB from 0.4 to 0.9 MHz instead of 0.5 to 0.7 dB under it on the schematic, so it crossed again near 0.87 MHz with 38.8 to 48.8 degrees (loop bench, extracted core, tt, slow and fast). Lumped capacitances of the drawn amounts added to the schematic's out, casc and ibias moved the margin by under 1 degree, so the loss is in the drawn amplifier as a whole. A gate-to-vin capacitor of 0.42 pF gave 46.1 degrees and took the life bench's lowest vout at fast to 1.058 V, and 0.50 pF gave 54.0 degrees and 1.055 V, under the window. Cout of 45.4 pF gave 49.6 degrees at slow, and 50.4 pF, five 82 um units, gives 59.8 to 69.0 degrees, 16.8 to 17.8 dB of least PSRR and 1.064 V at fast on the life bench, for 6,720 um2 more of cap_cmim.

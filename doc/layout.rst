@@ -100,7 +100,7 @@ The bottom ring of substrate taps holds xmv and xmvd side by side (eight 10u/1u 
 xms2 (eight 5u/1u fingers) under the small row of xmsw, xms1, xmrn and xmk, and at the right end a
 column of the 1u/10u devices xmis, xmik and xmkl. The lower gate contacts of xms2 and the lower gate
 strip of xmis share one isense bar. A second ring over the left holds the hold pair, xmh1 and xmh2
-(two and sixteen 5u/1u fingers), beside xmbd. xmrp sits above it in an n-well ring on vout. The vin
+(two 5u/1u fingers each, xmh2's gates on vref through a metal4 strap from the vref track), beside xmbd. xmrp sits above it in an n-well ring on vout. The vin
 n-well ring over the right holds the chain xmb1 to xmb5 under the leakers xmlk and xmlks, and the
 6 um kick capacitor xcks lies over that ring. The 25.8 um enable capacitor sits to the left.
 isense, vref, gate and kick leave on short metal3 tracks at the right edge.

@@ -77,7 +77,6 @@ set gbtop [expr {$yb + 2.72}]
 # device cells
 set wide [lay::mos sg13_hv_nmos 10 1 8]
 set sink [lay::mos sg13_hv_nmos 5 1 8]
-set hold [lay::mos sg13_hv_nmos 5 1 16]
 set holdswitch [lay::mos sg13_hv_nmos 5 1 2]
 set n4l2 [lay::mos sg13_hv_nmos 4 2]
 set n1l10 [lay::mos sg13_hv_nmos 1 10]
@@ -102,7 +101,7 @@ lay::place xmis $n1l10 42.29 1.82
 lay::place xmik $n1l10 42.29 $ya
 lay::place xmkl $n1l10 42.29 $ysmall
 lay::place xmh1 $holdswitch 2.48 $yb
-lay::place xmh2 $hold 15.86 $yb
+lay::place xmh2 $holdswitch 15.86 $yb
 lay::place xmbd $n4l2 29.05 [expr {$yb + 0.5}]
 lay::place xmrp $p1l10 6.91 $yp
 for {set k 1} {$k <= 5} {incr k} {
@@ -152,13 +151,6 @@ lay::track 3.52 14.485 36.14
 set gbar 1.1
 lay::fill metal1 25.31 1.015 37.5 1.18
 lay::fill metal1 36.97 $gbar 37.23 1.5
-# The strap lands on the hold pair's gate bar through a short metal3 step, because a via1 at its own
-# x would sit too close to a source stripe.
-lay::stack 25.79 $gbar 1 4
-lay::strap 25.79 $gbar $gbtop $gbtop
-lay::track $gbtop 25.79 [startup::x xmh2.G15]
-lay::stack [startup::x xmh2.G15] $gbtop 1 3
-startup::bar xmh2.G0 xmh2.G15 $gbtop 0.48
 lay::stack 45.0 2.54 1 3
 lay::track 2.54 45.0 49.2
 lay::portlabel isense metal3 49.05 2.54
@@ -173,10 +165,14 @@ lay::wire metal1 12.1 $yp 13.82 $yp 0.26
 lay::stack 8.0 24.44 1 4
 lay::strap 8.0 13.64 24.44 13.64
 
-# vref
+# vref, also up a metal4 strap to the gate bar of the hold's mh2
 lay::stack 45.0 5.6 1 3
-lay::track 5.6 45.0 49.2
+lay::track 5.6 25.79 49.2
 lay::portlabel vref metal3 49.05 5.6
+lay::strap 25.79 5.6 $gbtop 5.6 $gbtop
+lay::track $gbtop 25.79 [startup::x xmh2.G1]
+lay::stack [startup::x xmh2.G1] $gbtop 1 3
+startup::bar xmh2.G0 xmh2.G1 $gbtop 0.48
 
 # gate
 startup::drop [startup::x xms1.D] $ysmall 8.5
@@ -223,7 +219,7 @@ startup::bar xmh1.G0 xmh1.G1 $gbtop 0.48
 
 # eh
 startup::drop [startup::x xmh1.S1] [expr {$yb + 0.005}] 19.8
-foreach x [startup::drains xmh2 16] {startup::drop $x [expr {$yb + 0.005}] 19.8}
+foreach x [startup::drains xmh2 2] {startup::drop $x [expr {$yb + 0.005}] 19.8}
 lay::track 19.8 [startup::x xmh1.S1] 26.9
 
 # nb1 to nb5
@@ -240,7 +236,7 @@ lay::track 12.84 [startup::x xmsw.S] [expr {$xs - 5.7}]
 # gnd
 foreach x [startup::sources xms2 8] {startup::jump $x 3.825 0}
 foreach inst {xms1 xmrn} {startup::jump [startup::x $inst.S] $ysmall 12.64}
-foreach x [startup::sources xmh2 16] {startup::jump $x [expr {$yb + 0.005}] 14.64}
+foreach x [startup::sources xmh2 2] {startup::jump $x [expr {$yb + 0.005}] 14.64}
 foreach y [list 1.82 $ya $ysmall] {lay::wire metal1 47.485 $y 48.58 $y 0.26}
 lay::wire metal1 30.24 [expr {$yb + 0.5}] 31.34 [expr {$yb + 0.5}] 0.26
 lay::wire metal1 0 12.64 0 14.64

@@ -25,11 +25,12 @@ xms2 ev isense gnd gnd sg13_hv_nmos w=40u l=1u ng=8
 
 * hold
 * While the reference runs and the chain is off, en is held at ground, so an input edge coupled through
-* xcen cannot re-arm the start-up. 800 times isense sinks the 2 uA that a 1.9 V/us edge couples in.
+* xcen cannot re-arm the start-up. xmh2 has its gate on vref rather than isense, because at slow and
+* 0.8 uA isense sagged with the rail in a gap, and 800 times isense let en rise to 0.50 V on the return.
 xmrp run nbs vout vout sg13_hv_pmos w=1u l=10u
 xmrn run nbs gnd gnd sg13_hv_nmos w=1u l=2u
 xmh1 en run eh gnd sg13_hv_nmos w=10u l=1u ng=2
-xmh2 eh isense gnd gnd sg13_hv_nmos w=80u l=1u ng=16
+xmh2 eh vref gnd gnd sg13_hv_nmos w=10u l=1u ng=2
 
 * gate pull-down
 * 1u wide, so the amplifier, biased by the pass replica before the reference runs, cannot hold the gate up
