@@ -5,7 +5,7 @@ CONFIG := signoff/regulator.toml
 all: typical
 
 # the regulator's benches at typical, with the table of results
-BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider pause
+BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider pause gaps sag
 
 # every bench runs, the failed ones are listed at the end
 typical: layout

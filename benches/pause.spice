@@ -60,18 +60,29 @@ let en_max_v = vecmax(v(xdut.xcore.xstartup.en)[from,last])
 let nbs_max_v = vecmax(v(xdut.xcore.xstartup.nbs)[from,last])
 let vout_before_v = v(vout)[before]
 
-* source-gate voltages of the gate and of gd in the gap, against their level before it
+* source-gate voltages of the gate and of gd in the gap against their level before it: the highest and
+* the lowest, and the level at the return
 let held = floor(mean(time le (tpause - 20u)) * length(time) + 0.5)
 let gap_from = floor(mean(time le (tpause + tedge + 2u)) * length(time) + 0.5)
 let gap_to = floor(mean(time le t_back) * length(time) + 0.5) - 1
-let vsg_gate = v(vin) - v(xdut.gate)
-let vsg_gd = v(vin) - v(xdut.xpass.gd)
-let gate_rise_mv = (vecmax(vsg_gate[gap_from,gap_to]) - mean(vsg_gate[held,before])) * 1e3
-let gd_rise_mv = (vecmax(vsg_gd[gap_from,gap_to]) - mean(vsg_gd[held,before])) * 1e3
+let vsg_gate = (v(vin) - v(xdut.gate)) * 1e3
+let vsg_gd = (v(vin) - v(xdut.xpass.gd)) * 1e3
+let base_gate = mean(vsg_gate[held,before])
+let base_gd = mean(vsg_gd[held,before])
+let gate_up_mv = vecmax(vsg_gate[gap_from,gap_to]) - base_gate
+let gate_down_mv = vecmin(vsg_gate[gap_from,gap_to]) - base_gate
+let gate_end_mv = vsg_gate[gap_to] - base_gate
+let gd_up_mv = vecmax(vsg_gd[gap_from,gap_to]) - base_gd
+let gd_down_mv = vecmin(vsg_gd[gap_from,gap_to]) - base_gd
+let gd_end_mv = vsg_gd[gap_to] - base_gd
 let vout_gap_v = v(vout)[gap_to]
 echo "vout_gap_v = $&vout_gap_v"
-echo "gate_rise_mv = $&gate_rise_mv"
-echo "gd_rise_mv = $&gd_rise_mv"
+echo "gate_up_mv = $&gate_up_mv"
+echo "gate_down_mv = $&gate_down_mv"
+echo "gate_end_mv = $&gate_end_mv"
+echo "gd_up_mv = $&gd_up_mv"
+echo "gd_down_mv = $&gd_down_mv"
+echo "gd_end_mv = $&gd_end_mv"
 echo "vout_before_v = $&vout_before_v"
 echo "en_max_v = $&en_max_v"
 echo "nbs_max_v = $&nbs_max_v"

@@ -51,7 +51,7 @@ The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 1 MHz with the drawn core. The larger tail and buffer raised the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
+Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and with Cout at 50.4 pF keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 0.7 MHz with the drawn core. The larger tail and buffer raised the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
@@ -67,59 +67,62 @@ In dropout the replica would carry microamps. With the buffer's sink mirrored fr
 Figures
 -------
 
-From ``signoff run signoff/regulator.toml`` with the core extracted (ref, startup and ea from their layout, the other blocks schematic; the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u`` on the same netlists:
+From ``signoff sim signoff/regulator.toml loop psrr life --corner tt,slow,fast`` with the core extracted (ref, startup and ea from their layout, the other blocks schematic; the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u`` on the same netlists:
 
 =========================================  ============  ============  ============
 figure                                     tt            slow          fast
 =========================================  ============  ============  ============
-phase margin, no load (deg)                66.3          70.3          64.7
-phase margin, 0.8 uA (deg)                 75.1          71.6          79.0
-phase margin, 8 uA (deg)                   59.1          61.7          67.7
-last unity crossing at 8 uA (kHz)          854           804           804
-least PSRR at 8 uA (dB)                    16.5          16.4          17.2
-frequency of that minimum (MHz)            1.1           1.0           1.1
-least PSRR at 0.8 uA (dB)                  25.4          24.8          26.3
-PSRR from 10 to 100 Hz at 8 uA (dB)        69.9          66.3          68.4
-life, lowest vout (V)                      1.132         1.194         1.064
-life, highest vout (V)                     1.245         1.300         1.190
-life, droop on 0.8 to 8 uA (mV)            70.4          68.9          74.8
-life, overshoot on 8 to 0.8 uA (mV)        45.9          40.6          54.8
-pause, rail after the gap, 1.5 V (V)       1.198         1.258         1.133
-pause, peak after the gap, 3.0 V (V)       1.85          1.78          1.92
+phase margin, no load (deg)                62.3          66.1          61.1
+phase margin, 0.8 uA (deg)                 76.5          73.0          79.7
+phase margin, 8 uA (deg)                   59.8          61.8          69.0
+last unity crossing at 8 uA (kHz)          772           732           725
+least PSRR at 8 uA (dB)                    17.0          16.7          17.8
+frequency of that minimum (MHz)            1.0           0.91          1.0
+least PSRR at 0.8 uA (dB)                  25.9          25.2          26.7
+PSRR from 10 to 100 Hz at 8 uA (dB)        69.7          66.2          68.8
+life, lowest vout (V)                      1.133         1.194         1.064
+life, highest vout (V)                     1.235         1.293         1.178
+life, droop on 0.8 to 8 uA (mV)            70.0          68.5          74.5
+life, overshoot on 8 to 0.8 uA (mV)        35.8          32.6          42.5
 =========================================  ============  ============  ============
 
-The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor sets a trade there: 0.15 pF left the plateau over 0 dB once the core was drawn (31 to 42 degrees), and 0.6 pF took the life bench's lowest vout at fast under the window (see the failure notes).
+The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor and Cout set a trade there: 0.15 pF left the plateau over 0 dB once the core was first drawn (31 to 42 degrees), 0.6 pF took the life bench's lowest vout at fast under the window, and with the tracker and brake drawn into the amplifier it took a fifth unit of Cout to bring the plateau back under 0 dB (see the failure notes).
 
 Input below the rail
 --------------------
 
 When vin falls below vout the loop can no longer hold the rail, and what matters is the return: the gate must come back at its working source-gate voltage, because the pass device then carries whatever that voltage allows from the first nanosecond of the edge, and 8 pC above 1.20 V (0.14 V on Cout and the tag at the bcs corner) is all the margin there is. The gate is held by two additions to the amplifier.
 
-The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtk, a diode from d3 into casc, so that xto pulling d3 low cannot draw on casc and casc rises at most a diode below d3. In dropout the pair, the buffer's sink and Cc then draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits at the edge of saturation and the rail 60 to 90 mV under vin.
+The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtk, a diode from d3 into casc, so that xto pulling d3 low cannot draw on casc and casc rises at most a diode below d3. In dropout the pair, the buffer's sink and Cc then draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits near the edge of saturation and the rail 50 to 150 mV under vin.
 
-The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 0.5 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake adds nothing to the small-signal loop. It takes the life bench's overshoot on a load release at fast from 55 to 42 mV and the rail's peak on a 0.1 us ramp to 3.0 V at slow from 1.35 to 1.30 V.
+The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 0.5 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake has no small-signal gain, though its devices' and wiring's capacitance on the gate counts near 1 MHz. On the schematic it takes the life bench's overshoot on a load release at fast from 55 to 42 mV and the rail's peak on a 0.1 us ramp to 3.0 V at slow from 1.35 to 1.30 V.
 
 The tracker and the brake add 31 nA to the quiescent current at tt (251 nA, schematic), and the two together cost 1.3 to 1.9 dB of the least PSRR at 8 uA near 1 MHz (see the failure notes).
 
 Three benches return the input from below the rail after one start-up each. The pause bench drops the input through 10 ohm to 1.1 V for 30 us with 1 us edges and brings it back to 1.5 or 3.0 V. The gaps bench drives the source four times to 0 V for 3 us with 1 us edges, 25 us apart, through 3 kohm into 1 nF, with the source raised by the drop across 3 kohm at the corner's supply so that each gap starts from vdd at the pin. The sag bench takes the source through the same 3 kohm to 1.2 V and then to 0.8 V for 200 us each, with 10 us edges. ``scripts/reduce.py returns`` reads each bench's trace and events, stops with an error if the pin did not fall below vout in a gap of the gaps bench, and prints the pin's minimum, the rail's peak after the first return, the time from each judged return until the rail stays in its window, and the final rail.
 
-Figures on the schematic at tt, slow and fast from ``signoff sim signoff/regulator.toml pause gaps sag --corner tt,slow,fast --schematic``:
+Figures with the core extracted (ref, startup and ea from their layout, the other blocks schematic), from ``signoff sim signoff/regulator.toml pause gaps sag --corner tt,slow,fast`` at 0.8 and 8 uA and, for the pause bench, returns to 1.5 and 3.0 V. The source-gate voltages are given against their level before the gap:
 
-=================================================  ================  ================  ================
-figure                                             tt                slow              fast
-=================================================  ================  ================  ================
-pause, peak after the return (V)                   1.1994 to 1.2010  1.2599 to 1.2612  1.1356 to 1.1531
-pause, gate's source-gate rise in the gap (mV)     9 to 18           9 to 66           9 to 14
-pause, gd's source-gate rise in the gap (mV)       7 to 11           2 to 17           9 to 13
-pause, rail in the gap at 1.1 V (V)                1.030 to 1.044    1.025 to 1.043    1.024 to 1.040
-pause, en's highest level after the return (V)     0.01 to 0.22      0.02 to 0.37      0.01 to 0.08
-gaps, peak after the first return (V)              1.1992 to 1.1997  1.2597 to 1.2598  1.1353 to 1.1355
-gaps, back in the window after the last (us)       12.6 to 21.5      up to 476         up to 1.0
-sag, peak after either return (V)                  1.1998 to 1.2017  1.2601 to 1.2609  1.1671 (0.8 uA)
-sag, back in the window (us)                       6.6 to 31.8       up to 508         up to 4
-=================================================  ================  ================  ================
+==================================================  ================  ================  ================
+figure                                              tt                slow              fast
+==================================================  ================  ================  ================
+pause, peak after the return (V)                    1.198 to 1.201    1.258 to 1.261    1.134 to 1.157
+pause, time back in the window (us)                 0.2 to 0.6        0.2 to 16.6       0.3 to 0.9
+pause, gate's source-gate rise in the gap (mV)      8 to 20           6 to 25           9 to 16
+pause, gate's source-gate fall in the gap (mV)      up to 211         up to 266         up to 117
+pause, gate's source-gate shift at the return (mV)  8 to 13           5 to 9            9 to 13
+pause, gd's source-gate shift at the return (mV)    2 to 12           -86 to 8          9 to 13
+pause, rail at the end of the gap at 1.1 V (V)      1.027 to 1.049    0.952 to 1.045    1.026 to 1.043
+pause, en's highest level after the return (V)      0.003 to 0.013    0.003 to 0.018    0.002 to 0.011
+gaps, peak after the first return (V)               1.198             1.258             1.134
+gaps, back in the window after the last (us)        8 to 22           67 to 249         0.5 to 11
+sag, peak after either return (V)                   1.199 to 1.202    1.258 to 1.260    1.172 to 1.186
+sag, back in the window (us)                        2 to 23           46 to 507         0 to 12
+==================================================  ================  ================  ================
 
-The gate's rise at slow and 0.8 uA, 63 to 66 mV, lasts a few microseconds at the start of the gap, while the tracker takes over from the amplifier; the damping capacitor's stays within 17 mV. In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail now sits 60 to 90 mV under the pin, below the window, where the landed design held it at the pin with the gate at ground.
+The gate never rises more than 25 mV above its working level in the gap, and at the return it sits within 13 mV of it at every corner and load, so the pass device comes back with its own current. At 0.8 uA after a fall from 3.0 V the gate first lies up to 0.27 V below its level, because it lagged the 1.9 V edge on its ground capacitance and the tracker holds it there, and the rail sags under the pin until the loop has brought the gate back, within about 20 us (probes of the pause bench on the schematic, outside the project); at the end of the gap it is at 0.95 V at slow and 1.03 V at tt. The damping capacitor follows the gate through 2.5 Mohm and at slow, 0.8 uA is still 86 mV low at the return, which costs the 16.6 us back into the window. Both depart from the working level on the side that lowers the pass current, not the side that sets the peak.
+
+In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail now sits 50 to 150 mV under the pin, below the window, where the landed design held it at the pin with the gate at ground.
 
 Choice of the scheme
 --------------------

@@ -131,7 +131,7 @@ Findings on the plan and on the later changes to the reference and the start-up,
      - blocks pause_peak, gaps and sags
      - pause bench with the drawn core, return from 30 us at 1.1 V to 3.0 V in 1 us: the gate sits at 0.12 to 0.15 V in the gap (source-gate 0.95 to 0.98 V against 0.47 to 0.57 V in regulation), the damping capacitor holds it, and the rail peaks at 1.85 V at tt and 1.92 V at fast within the edge
      - dropout tracker in the amplifier: once vout comes within a few UT of vin it feeds the output cascode's source from the rail, so the pair, the buffer's sink and Cc stop drawing on the gate, which then follows vin on its capacitors at its working source-gate voltage; an overshoot brake lifts the gate when vout rises faster than the loop can follow
-     - pause_peak, pause_final and pause_back at tt, slow and fast, 0.8 and 8 uA, returns to 1.5 and 3.0 V; the gate's and gd's source-gate voltage in the gap printed by scratch runs of the pause bench (see the design notes)
+     - pause_peak, pause_final and pause_back at tt, slow and fast, 0.8 and 8 uA, returns to 1.5 and 3.0 V; the pause bench prints the gate's and gd's source-gate shifts in the gap and at the return (no row; figures in the design notes)
    * - F2
      - a latent start-up fault, ties pause_peak to startup_peak
      - on the same return en rises from about -0.4 V to 0.8 to 0.9 V through its 1 pF to vin, the start-up's bias chain wakes, its gate pull-down fights the amplifier and the kick lifts vref by 10 to 25 mV
