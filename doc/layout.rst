@@ -11,8 +11,6 @@ drop from a pin to a track, a track, a strap, a via stack, a guard ring from the
 The divider, the pass device with its capacitors, and the limiter stay schematic, with their estimated
 wire loads.
 
-.. image:: layout.png
-
 Leaf cells
 ----------
 
@@ -43,6 +41,8 @@ current-source row in one ring, a channel, the first two current-source rows in 
 the two PMOS mirror rows in one n-well, and a last channel. xkb, xkd, xmr0 and xmr1 sit to the right in a
 ring of their own, with the 42 x 42 um filter capacitor over it.
 
+.. image:: layout_ref.png
+
 ========================  ================================================================================
 group                     arrangement
 ========================  ================================================================================
@@ -71,6 +71,8 @@ with its diode and the tracker's diode xtd, and the tracker pair xtm and xtp. Th
 on vout, so it sits in an n-well of its own, 1.9 um from the vin well. The brake sink has a ring of
 its own between the ibias mirror and the brake mirror, with the drain of xkqd straight under that of
 xkq. xcf (18.3 um) lies over the brake mirror and xcy (10 um) over the pull-up ring.
+
+.. image:: layout_ea.png
 
 The channel under the pair carries nn, ncas, casc, tail and d1, and fb and vref run over the pair to
 the left edge. The channel over the ibias mirror carries y, d3, pb, vout, d4 and p to the rings on the
@@ -105,6 +107,8 @@ n-well ring over the right holds the chain xmb1 to xmb5 under the leakers xmlk a
 6 um kick capacitor xcks lies over that ring. The 25.8 um enable capacitor sits to the left.
 isense, vref, gate and kick leave on short metal3 tracks at the right edge.
 
+.. image:: layout_startup.png
+
 Checks
 ------
 
@@ -116,8 +120,10 @@ follower through the pass device (ea_offset), and the start-up's current from vi
 (release_current). ``signoff run signoff/regulator.toml`` simulates every row of the regulator with the
 three leaves from their extraction, the 30-sample mismatch row too: it gives a sigma of 22.5 mV there,
 against 24.4 mV with the same netlists on the schematic (``signoff sim signoff/regulator.toml startup
---schematic``, 30 samples at tt). ``make layout-png`` redraws ``doc/layout.png`` from the GDS with
-``scripts/layout_png.py``.
+--schematic``, 30 samples at tt). ``make layout-png`` redraws the three pictures
+(``doc/layout_LEAF.png``) from the GDS with ``scripts/layout_png.py``. The capacitor plates, the
+thick-oxide and pSD layers and the devices' terminal letters are hidden in them, and the n-well and
+MIM layers are drawn in outline.
 
 A planted layout fault, ``tests/faults/pair_finger_swapped.patch``, wires one fb finger of the input pair
 onto the casc track; LVS of the ea leaf catches it.
