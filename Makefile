@@ -1,6 +1,6 @@
 CONFIG := signoff/regulator.toml
 
-.PHONY: all typical layout layout-png test clean
+.PHONY: all typical layout layout-png plots test clean
 
 all: typical
 
@@ -24,9 +24,15 @@ layout:
 		(cd build/layout && LEAVES=$$leaf magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null) || exit 1; \
 	done
 
-# doc/layout.png, generated from the drawn leaves
+# doc/layout_LEAF.png, one picture of each drawn leaf
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout doc
+
+# doc/psrr.png and doc/loadstep.png, generated from this psrr and life run at tt, slow and fast,
+# with the figures read off them in build/plots/figures.txt
+plots: layout
+	signoff sim $(CONFIG) psrr life --corner tt,slow,fast -j 3 --out build/plots
+	python3 scripts/plots.py build/plots doc
 
 test: layout
 	python3 -m pytest -q tests
