@@ -1,11 +1,11 @@
 CONFIG := signoff/regulator.toml
 
-.PHONY: all typical layout layout-png plots test clean
+.PHONY: all typical layout layout-png plots records records-model records-temperature records-ripple records-psrr records-mismatch test clean
 
 all: typical
 
 # the regulator's benches at typical, with the table of results
-BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider pause gaps sag
+BENCHES := ref dc startup ramp psrr loop iq limleak clamp life tc divider pause gaps sag model
 
 # every bench runs, the failed ones are listed at the end
 typical: layout
@@ -33,6 +33,21 @@ layout-png: layout
 plots: layout
 	signoff sim $(CONFIG) psrr life --corner tt,slow,fast -j 3 --out build/plots
 	python3 scripts/plots.py build/plots doc
+
+# records too long for CI, each a table in build/records, gathered into doc/records.rst
+records: records-temperature records-ripple records-psrr records-mismatch
+	python3 scripts/records.py document build/records doc/records.rst
+
+# the model fitted from block runs at each corner, which the model records read
+records-model: layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 3 --out build/records/model
+
+records-temperature records-ripple records-psrr: records-%: records-model
+	python3 scripts/records.py table $* build/records/model build/records/$*.rst
+
+records-mismatch: layout
+	signoff sim $(CONFIG) startup --corner tt --schematic --samples 300 --at vdd=2.0 --at iload=8u -j 8 --out build/records/mismatch
+	python3 scripts/records.py table mismatch build/records/mismatch build/records/mismatch.rst
 
 test: layout
 	python3 -m pytest -q tests

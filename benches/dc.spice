@@ -18,7 +18,14 @@ xload vout ctl 0 tagload
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1u $&tstop 0 20u
+wrdata dc.txt v(vin) v(vout)
+let sweep_start_s = tsweep + 2m
+let sweep_stop_s = tsweep + 6m
+echo "sweep_start_s = $&sweep_start_s"
+echo "sweep_stop_s = $&sweep_stop_s"
 
 * the sweep counts only if the rail had settled before it started
 let last = length(time) - 1
