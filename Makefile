@@ -29,10 +29,12 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout doc
 
 # doc/psrr.png and doc/loadstep.png, generated from this psrr and life run at tt, slow and fast,
-# with the figures read off them in build/plots/figures.txt
-plots: layout
+# with the figures read off them in build/plots/figures.txt; doc/line.png and doc/temperature.png
+# from the model bench's run that the records read
+plots: layout records-temperature
 	signoff sim $(CONFIG) psrr life --corner tt,slow,fast -j 3 --out build/plots
 	python3 scripts/plots.py build/plots doc
+	python3 scripts/model_plots.py build/records/model doc
 
 # records too long for CI, each a table in build/records, gathered into doc/records.rst
 records: records-temperature records-ripple records-psrr records-mismatch

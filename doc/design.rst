@@ -171,8 +171,8 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 16.4 to 17.2
      - 1.064 to 1.300
 
-Planted fault
--------------
+Planted faults
+--------------
 
-``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast. The layout's planted fault is described with the layout.
+``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast. ``tests/faults/cc_on_gate.patch`` puts Cc on the pass gate, which moves the model's PSRR and is caught by the model_psrr_wide row (``doc/model.rst``). The layout's planted fault is described with the layout.
 

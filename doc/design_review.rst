@@ -150,8 +150,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - F5
      - makes the model's spectra wrong
      - a model of DC elements only misses the rejection near 1 MHz
-     - kept for the model
-     - open: the model is not built yet
+     - the model takes the amplifier's gm, pole, cascode conductance and bias responses, Cc, Cout, the gate's capacitances to vin and ground, the damping network and the pass device's gm and gds from block runs at each corner
+     - model_psrr row (model against the psrr bench at 100 Hz, 100 kHz and the least value, within 3 dB) and model_psrr_wide at tt, slow and fast; the cc_on_gate fault
    * - P1
      - blocks startup_peak
      - startup_peak at 1.459 V at slow on a 0.1 us ramp to 3.0 V, because the kick's current grows with vin and the kicked reference holds vref above its working value until the release

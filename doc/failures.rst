@@ -172,3 +172,16 @@ Follower offset from an operating point
 
 Loop plateau with the drawn amplifier
    With the tracker and brake drawn, the loop gain at 8 uA lay 1.2 to 1.5 dB over 0 dB from 0.4 to 0.9 MHz instead of 0.5 to 0.7 dB under it on the schematic, so it crossed again near 0.87 MHz with 38.8 to 48.8 degrees (loop bench, extracted core, tt, slow and fast). Lumped capacitances of the drawn amounts added to the schematic's out, casc and ibias moved the margin by under 1 degree, so the loss is in the drawn amplifier as a whole. A gate-to-vin capacitor of 0.42 pF gave 46.1 degrees and took the life bench's lowest vout at fast to 1.058 V, and 0.50 pF gave 54.0 degrees and 1.055 V, under the window. Cout of 45.4 pF gave 49.6 degrees at slow, and 50.4 pF, five 82 um units, gives 59.8 to 69.0 degrees, 16.8 to 17.8 dB of least PSRR and 1.064 V at fast on the life bench, for 6,720 um2 more of cap_cmim.
+
+Model of the amplifier as a transconductance
+   The first model had the amplifier as a transconductance into the gate and the cascode's source, with its output conductance from the DC law. It met the model row (0.35 mV at tt) but its PSRR at 8 uA was 5.6 dB too high at 100 kHz and 2.8 dB too low at the least value. A probe of the regulator's AC run showed casc following vout at 100 kHz (0.78 of it, against 0.40 in the model): with the gate held, the amplifier alone moves casc by 0.25 V for each volt of the pass gate's source-gate voltage, through the replica and its bias. The model now fits that response and the output current's with shared poles.
+
+Model with linear bias terms
+   The bias responses, first fitted as linear in the source-gate voltage and in the gate's own level, gave the model a second DC solution with the gate near 9.6 V and vout at 0 V, where the operating point of the model's records landed. The replica's input is now the pass current bent to a volt, and the gate's swing is taken above 160 Hz. With channel-length modulation as (1 + lambda vsd) the reverse current also turned sign below vsd of -56 V, and a third solution near 30 kV appeared; the modulation now acts on the forward drop only.
+
+Model's offset as a quadratic in vin
+   With three input levels the offset's slope at 3.0 V came out 0.135 mV/V against 0.20 mV/V from runs of the amplifier at 2.8, 2.9 and 3.0 V, and the model's PSRR at 100 Hz at the fast corner was 3.8 dB too high. Five levels and a quartic bring it within 1.2 dB.
+
+Model fault caught by a crash
+   A slip that puts the amplifier's bias on isense at the core's instance, that ties its rail port to vin, or that swaps vref and isense at the start-up's instance made the dc bench stop with an error before its sweep (a time step too small, or a rail still moving by 6 to 13 mV), and a crash is no catch. The model's fault moves Cc onto the pass gate instead, which every bench runs through.
+

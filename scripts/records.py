@@ -24,6 +24,9 @@ HARMONICS = 5
 PSRR_POINTS = (10.0, 100.0, 1e3, 10e3, 100e3, 1e6, 10e6)
 
 
+LOADS = {"0": "0 uA", "0.8u": "0.8 uA", "8u": "8 uA"}
+
+
 class RecordError(Exception):
     pass
 
@@ -161,11 +164,11 @@ def record_temperature(run):
             drifts.append((corner, load, box_tc_ppm(celsius, vout), float(np.min(vout)), float(np.max(vout))))
             outside = celsius[(vout < WINDOW_LOW) | (vout > WINDOW_HIGH)]
             if len(outside):
-                failures.append(f"{corner} at {load}A leaves the window at {', '.join(f'{t:g}' for t in outside)} C")
+                failures.append(f"{corner} at {LOADS[load]} leaves the window at {', '.join(f'{t:g}' for t in outside)} C")
     celsius = next(iter(columns.values()))[0]
     rows = [[f"{t:g}", *(f"{columns[key][1][k] * 1e3:.1f}" for key in columns)] for k, t in enumerate(celsius)]
-    header = ["temperature (C)", *(f"{corner}, {load}A (mV)" for corner, load in columns)]
-    summary = [[corner, f"{load}A", f"{low * 1e3:.1f}", f"{high * 1e3:.1f}", f"{tc:.0f}"] for corner, load, tc, low, high in drifts]
+    header = ["temperature (C)", *(f"{corner}, {LOADS[load]} (mV)" for corner, load in columns)]
+    summary = [[corner, LOADS[load], f"{low * 1e3:.1f}", f"{high * 1e3:.1f}", f"{tc:.0f}"] for corner, load, tc, low, high in drifts]
     return "\n\n".join([table(header, rows),
                         table(["corner", "load", "lowest (mV)", "highest (mV)", "drift (ppm/C)"], summary)]), failures
 
@@ -178,10 +181,10 @@ def record_ripple(run):
             trace = read_table(folder / f"ripple_{load}.txt")
             vout = trace["v(vout)"]
             amplitudes = harmonics(trace["time"], vout, DIP_PERIOD)
-            rows.append([corner, f"{load}A", f"{np.ptp(trace['v(vin)']) * 1e3:.0f}", f"{np.ptp(vout) * 1e3:.2f}",
+            rows.append([corner, LOADS[load], f"{np.ptp(trace['v(vin)']) * 1e3:.0f}", f"{np.ptp(vout) * 1e3:.2f}",
                          *(f"{a * 1e6:.1f}" for a in amplitudes)])
             if vout.min() < WINDOW_LOW or vout.max() > WINDOW_HIGH:
-                failures.append(f"{corner} at {load}A leaves the window ({vout.min():.4f} to {vout.max():.4f} V)")
+                failures.append(f"{corner} at {LOADS[load]} leaves the window ({vout.min():.4f} to {vout.max():.4f} V)")
     header = ["corner", "load", "vin dip (mV)", "vout ripple (mV pk-pk)",
               *(f"{k * 40:d} kHz (uV)" for k in range(1, HARMONICS + 1))]
     return table(header, rows), failures
@@ -194,9 +197,9 @@ def record_psrr(run):
         for load in ("0", "0.8u", "8u"):
             curve = read_table(folder / f"rejection_{load}.txt")
             values, least, where = psrr_table(curve["frequency"], curve["psrr_db"])
-            rows.append([corner, f"{load}A", *(f"{v:.1f}" for v in values), f"{least:.1f} at {where:.3g} Hz"])
+            rows.append([corner, LOADS[load], *(f"{v:.1f}" for v in values), f"{least:.1f} at {where:.3g} Hz"])
             if least < 12:
-                failures.append(f"{corner} at {load}A falls to {least:.1f} dB at {where:.3g} Hz, under the 12 dB of psrr_wide")
+                failures.append(f"{corner} at {LOADS[load]} falls to {least:.1f} dB at {where:.3g} Hz, under the 12 dB of psrr_wide")
     header = ["corner", "load", *(f"{f:g} Hz" for f in PSRR_POINTS), "least (dB)"]
     return table(header, rows), failures
 
@@ -236,7 +239,7 @@ SECTIONS = [
      "PSRR is held to the psrr bench at 8 uA by the model_psrr row; at no load and 0.8 uA it is not compared "
      "with the transistors here."),
     ("mismatch", "Output over mismatch", "make records-mismatch", "schematic",
-     "The start-up bench at tt, 2.0 V and 8 uA, 300 seeded mismatch samples (seeds 1 to 300) on the "
+     "The start-up bench at tt, 2.0 V and 8 uA, 300 seeded mismatch samples (signoff's samples 1 to 300) on the "
      "schematic of every block, vout at the end of the start-up. The window is 1.056 to 1.344 V."),
 ]
 

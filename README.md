@@ -18,7 +18,7 @@ ref, startup and ea form the core, drawn in Magic from the kit's device generato
 
 ## Results
 
-The table holds the whole regulator with the core extracted (ref, startup and ea from their layout, the other blocks schematic) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from ``signoff sim signoff/regulator.toml ref dc startup ramp psrr loop iq limleak clamp life tc divider pause gaps sag --corner tt,slow,fast``, the same benches and netlists that `signoff run signoff/regulator.toml` judges in CI, taken from that run's `spec/values.csv` as the range at each corner. Rows that are still open stand in `signoff/pending`, which `signoff run` prints.
+The table holds the whole regulator with the core extracted (ref, startup and ea from their layout, the other blocks schematic) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from `signoff run signoff/regulator.toml`, the run that CI makes, taken from its `spec/values.csv` as the range at each corner. `doc/datasheet.rst` gives each row's limit and worst figure. Items still open stand in `signoff/pending`, which `signoff run` prints.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
@@ -50,10 +50,15 @@ The table holds the whole regulator with the core extracted (ref, startup and ea
 | output drift, 0 to 70 C (ppm/C) | 107 | | | tc (stretch), met |
 | output sigma, 30 mismatch samples, 8 uA (mV) | 22.7 | | | sigma, met |
 | reference current from the rail (nA) | 110.5 | 86.3 | | ref_current, min_load, met |
+| Verilog-A model against the transistors on vout over the input sweep (mV) | 0.35 | 0.46 | 0.26 | model, met |
+| model's PSRR against the psrr bench at 100 Hz, 100 kHz and the least value (dB) | 1.98 | 1.95 | 1.89 | model_psrr, met |
+| model's least PSRR at 8 uA (dB) | 15.0 | 14.7 | 15.9 | model_psrr_wide, met |
 
 The core's own configuration, `signoff/core.toml`, checks the three drawn leaves (DRC, LVS, extraction) and holds each to a row of its own on its extracted netlist: vref 0.7992, 0.8397 and 0.7556 V at tt, slow and fast, the amplifier's offset as a follower within 1.6 mV, and the start-up's current after release under 0.1 nA. The leaves take 17,585 um2.
 
 Cout is 50.4 pF of cap_cmim, 33,620 um2.
+
+A Verilog-A model (`model/regulator.va`, compiled by OpenVAF) is fitted at each corner from runs of the blocks alone by the model bench (`scripts/model.py`) and held to the transistors, as described in `doc/model.rst`. It carries the records too long for CI, which `make records` writes to `doc/records.rst` with a 300-sample mismatch run on the schematic. `make plots` draws the datasheet's curves.
 
 ## Ports
 
@@ -68,8 +73,10 @@ Cout is 50.4 pF of cap_cmim, 33,620 um2.
     make typical    # the regulator's benches at typical, printing each figure
     make test       # the core's layout, pytest, then signoff run on signoff/core.toml and signoff/regulator.toml
 
+Longer runs, not in CI: `make records` (doc/records.rst), `make plots` (the datasheet's curves) and `make layout-png` (the leaf pictures in doc/layout.rst).
+
 The IP has no logic, so the sign-off's logic rows (bench, reset test, flow, logic fault) do not apply.
 
 ## Tools
 
-ngspice (45 was used), Magic (8.3), netgen and KLayout, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+ngspice (45 was used), Magic (8.3), netgen, KLayout, OpenVAF for the Verilog-A model, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
