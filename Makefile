@@ -55,6 +55,8 @@ test: layout
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	@echo "open items, signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
