@@ -15,16 +15,24 @@ typical: layout
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-# the core's leaf cells from layout/core.tcl, as build/layout/LEAF.gds
-LEAVES ?= ref startup ea
+# the six leaf cells from layout/core.tcl, as build/layout/CELL.gds, the rhigh layers that Magic leaves
+# out, then the top cell from the leaves' GDS, and the extractions with the estimated n-well junctions
+LEAVES := ref startup ea divider pass limiter
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
-	rm -rf build/layout && mkdir -p build/layout
-	for leaf in $(LEAVES); do \
-		(cd build/layout && LEAVES=$$leaf magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null) || exit 1; \
-	done
+	rm -rf build/layout build/wells build/extracted && mkdir -p build/layout
+	cd build/layout && LEAVES="$(LEAVES)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	$(PYTHON_EXE) scripts/rhigh_layers.py build/layout/pass.gds
+	cd build/layout && LEAVES=regulator magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	signoff extract -D divider_extracted= -D limiter_extracted= signoff/core.toml divider limiter
+	python3 scripts/wells.py netlist build/extracted build/wells divider limiter
+	@# A leaf's layout fault stops the top cell's match, and the leaf's own LVS must still report it, so the
+	@# layout is kept; with no build/wells/regulator.spice every check of the top cell then fails.
+	if signoff extract -D regulator_extracted= signoff/top.toml regulator; then \
+		python3 scripts/wells.py netlist build/extracted build/wells regulator; \
+	else echo "layout: the top cell does not match its schematic, so build/wells/regulator.spice is not written"; fi
 
-# doc/layout_LEAF.png, one picture of each drawn leaf
+# doc/layout_CELL.png, one picture of each drawn leaf and of the top cell
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout doc
 
@@ -54,6 +62,7 @@ records-mismatch: layout
 test: layout
 	python3 -m pytest -q tests
 	signoff run signoff/core.toml
+	signoff run signoff/top.toml
 	signoff run $(CONFIG)
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending

@@ -1,6 +1,4 @@
 output over the input range, from a slow transient after start-up
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param iload=0 tsweep=4m window=0.5m

@@ -1,5 +1,4 @@
 error amplifier offset as a unity follower driving the pass device
-.include ../netlist/pass.spice
 .param iload=8u vref=0.8 ibias=20n tstop=2m window=0.5m
 .csparam tstop={tstop}
 .csparam window={window}

@@ -1,6 +1,4 @@
 reader modulation: a train of short gaps through the rectifier's source impedance
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .param iload=0.8u rs=3k cstore=1n vhigh={vdd} tgaps=3m tgap=3u tedge=1u tperiod=25u tstop=6m window=0.5m
 .param rsource={rs}
@@ -24,7 +22,7 @@ xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
-.save v(vout) v(vin) i(vsrc) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
+.save v(vout) v(vin) i(vsrc) v(xdut.xcore_xstartup_en) v(xdut.xcore_xstartup_nbs)
 
 .control
 set num_threads=1
@@ -63,8 +61,8 @@ echo "vin_before_v = $&vin_before_v"
 * traces and events for reduce.py returns; each gap lasts until its return edge has ended
 let vout = v(vout)
 let vin = v(vin)
-let en = v(xdut.xcore.xstartup.en)
-let nbs = v(xdut.xcore.xstartup.nbs)
+let en = v(xdut.xcore_xstartup_en)
+let nbs = v(xdut.xcore_xstartup_nbs)
 wrdata returns.txt vout vin en nbs
 echo "" > events.txt
 foreach gap 0 1 2 3

@@ -1,6 +1,4 @@
 quiescent current from the input pin, no load
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param tstart=4m tstop=6m window=1m

@@ -1,6 +1,4 @@
 tag life: reader dips on the input and load steps of 0.8, 8 and 0.8 uA
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param vhold={min(vdd + 0.2, 3.0)} vdip=0.2 tdips=2.5m tdip=12.5u tperiod=25u tedge=1u

@@ -1,24 +1,14 @@
 loop gain by Tian's method, the loop opened at the pass gate
-.include ../netlist/core.spice
 .include parts.spice
 .include nodes.spice
 .param iload=0 tstart=5m window=1m
 .csparam tstart={tstart}
 .csparam window={window}
 
-* the regulator with probes at the pass gate, ac values set below
-.subckt probed vin vout gnd
-xcore vin vout gate casc fb gnd core
-xdivider vout fb gnd divider
-xpass vin gatep vout casc gnd pass
-xlimiter vin gnd limiter
-vprobe gatep gate dc 0 ac 0
-iprobe gnd gatep dc 0 ac 0
-.ends
-
+* the regulator, opened at the pass gate by scripts/loop.py, the probes' ac values set below
 vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
 xrect src vin 0 rectifier rs=10 cstore=1n
-xdut vin vout 0 probed
+xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 

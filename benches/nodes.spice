@@ -16,40 +16,40 @@
 .param ns_lim_n1=0 ns_lim_n2=0 ns_lim_n3=0 ns_lim_g=0
 
 .nodeset v(vin)={ns_vin} v(vout)={ns_vout} v(xdut.gate)={ns_gate} v(xdut.casc)={ns_casc} v(xdut.fb)={ns_fb}
-.nodeset v(xdut.xcore.vref)={ns_vref} v(xdut.xcore.ibias)={ns_ibias} v(xdut.xcore.isense)={ns_isense} v(xdut.xcore.kick)={ns_kick}
-.nodeset v(xdut.xcore.xea.tail)={ns_ea_tail} v(xdut.xcore.xea.d1)={ns_ea_d1} v(xdut.xcore.xea.dm)={ns_ea_dm} v(xdut.xcore.xea.ncas)={ns_ea_ncas} v(xdut.xcore.xea.np)={ns_ea_np} v(xdut.xcore.xea.nc1)={ns_ea_nc1} v(xdut.xcore.xea.nc2)={ns_ea_nc2} v(xdut.xcore.xea.nc3)={ns_ea_nc3}
-.nodeset v(xdut.xcore.xea.y)={ns_ea_y} v(xdut.xcore.xea.d3)={ns_ea_d3} v(xdut.xcore.xea.pb)={ns_ea_pb} v(xdut.xcore.xea.q)={ns_ea_q} v(xdut.xcore.xea.p)={ns_ea_p}
-.nodeset v(xdut.xcore.xref.n1)={ns_ref_n1} v(xdut.xcore.xref.x0)={ns_ref_x0} v(xdut.xcore.xref.x1)={ns_ref_x1} v(xdut.xcore.xref.v1)={ns_ref_v1} v(xdut.xcore.xref.v3)={ns_ref_v3} v(xdut.xcore.xref.s1)={ns_ref_s1} v(xdut.xcore.xref.s2)={ns_ref_s2} v(xdut.xcore.xref.db)={ns_ref_db} v(xdut.xcore.xref.dd)={ns_ref_dd}
-.nodeset v(xdut.xcore.xstartup.en)={ns_su_en} v(xdut.xcore.xstartup.nbs)={ns_su_nbs} v(xdut.xcore.xstartup.ed)={ns_su_ed} v(xdut.xcore.xstartup.ev)={ns_su_ev} v(xdut.xcore.xstartup.kx)={ns_su_kx} v(xdut.xcore.xstartup.nb1)={ns_su_nb1} v(xdut.xcore.xstartup.nb2)={ns_su_nb2} v(xdut.xcore.xstartup.nb3)={ns_su_nb3} v(xdut.xcore.xstartup.nb4)={ns_su_nb4} v(xdut.xcore.xstartup.nb5)={ns_su_nb5}
-.nodeset v(xdut.xcore.xstartup.ks)={ns_su_ks} v(xdut.xcore.xstartup.run)={ns_su_run} v(xdut.xcore.xstartup.eh)={ns_su_eh}
-.nodeset v(xdut.xpass.gd)={ns_pass_gd}
-.nodeset v(xdut.xdivider.n1)={ns_div_n1}
-.nodeset v(xdut.xlimiter.n1)={ns_lim_n1} v(xdut.xlimiter.n2)={ns_lim_n2} v(xdut.xlimiter.n3)={ns_lim_n3} v(xdut.xlimiter.g)={ns_lim_g}
+.nodeset v(xdut.xcore_vref)={ns_vref} v(xdut.xcore_ibias)={ns_ibias} v(xdut.xcore_isense)={ns_isense} v(xdut.xcore_kick)={ns_kick}
+.nodeset v(xdut.xcore_xea_tail)={ns_ea_tail} v(xdut.xcore_xea_d1)={ns_ea_d1} v(xdut.xcore_xea_dm)={ns_ea_dm} v(xdut.xcore_xea_ncas)={ns_ea_ncas} v(xdut.xcore_xea_np)={ns_ea_np} v(xdut.xcore_xea_nc1)={ns_ea_nc1} v(xdut.xcore_xea_nc2)={ns_ea_nc2} v(xdut.xcore_xea_nc3)={ns_ea_nc3}
+.nodeset v(xdut.xcore_xea_y)={ns_ea_y} v(xdut.xcore_xea_d3)={ns_ea_d3} v(xdut.xcore_xea_pb)={ns_ea_pb} v(xdut.xcore_xea_q)={ns_ea_q} v(xdut.xcore_xea_p)={ns_ea_p}
+.nodeset v(xdut.xcore_xref_n1)={ns_ref_n1} v(xdut.xcore_xref_x0)={ns_ref_x0} v(xdut.xcore_xref_x1)={ns_ref_x1} v(xdut.xcore_xref_v1)={ns_ref_v1} v(xdut.xcore_xref_v3)={ns_ref_v3} v(xdut.xcore_xref_s1)={ns_ref_s1} v(xdut.xcore_xref_s2)={ns_ref_s2} v(xdut.xcore_xref_db)={ns_ref_db} v(xdut.xcore_xref_dd)={ns_ref_dd}
+.nodeset v(xdut.xcore_xstartup_en)={ns_su_en} v(xdut.xcore_xstartup_nbs)={ns_su_nbs} v(xdut.xcore_xstartup_ed)={ns_su_ed} v(xdut.xcore_xstartup_ev)={ns_su_ev} v(xdut.xcore_xstartup_kx)={ns_su_kx} v(xdut.xcore_xstartup_nb1)={ns_su_nb1} v(xdut.xcore_xstartup_nb2)={ns_su_nb2} v(xdut.xcore_xstartup_nb3)={ns_su_nb3} v(xdut.xcore_xstartup_nb4)={ns_su_nb4} v(xdut.xcore_xstartup_nb5)={ns_su_nb5}
+.nodeset v(xdut.xcore_xstartup_ks)={ns_su_ks} v(xdut.xcore_xstartup_run)={ns_su_run} v(xdut.xcore_xstartup_eh)={ns_su_eh}
+.nodeset v(xdut.xpass_gd)={ns_pass_gd}
+.nodeset v(xdut.xdivider_n1)={ns_div_n1}
+.nodeset v(xdut.xlimiter_n1)={ns_lim_n1} v(xdut.xlimiter_n2)={ns_lim_n2} v(xdut.xlimiter_n3)={ns_lim_n3} v(xdut.xlimiter_g)={ns_lim_g}
 
 * kept in the netlist, because a save from .control does not outlive a reset
 .save v(vin) v(vout) v(xdut.gate) v(xdut.casc) v(xdut.fb)
-.save v(xdut.xcore.vref) v(xdut.xcore.ibias) v(xdut.xcore.isense) v(xdut.xcore.kick)
-.save v(xdut.xcore.xea.tail) v(xdut.xcore.xea.d1) v(xdut.xcore.xea.dm) v(xdut.xcore.xea.ncas) v(xdut.xcore.xea.np) v(xdut.xcore.xea.nc1) v(xdut.xcore.xea.nc2) v(xdut.xcore.xea.nc3)
-.save v(xdut.xcore.xea.y) v(xdut.xcore.xea.d3) v(xdut.xcore.xea.pb) v(xdut.xcore.xea.q) v(xdut.xcore.xea.p)
-.save v(xdut.xcore.xref.n1) v(xdut.xcore.xref.x0) v(xdut.xcore.xref.x1) v(xdut.xcore.xref.v1) v(xdut.xcore.xref.v3) v(xdut.xcore.xref.s1) v(xdut.xcore.xref.s2) v(xdut.xcore.xref.db) v(xdut.xcore.xref.dd)
-.save v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs) v(xdut.xcore.xstartup.ed) v(xdut.xcore.xstartup.ev) v(xdut.xcore.xstartup.kx) v(xdut.xcore.xstartup.nb1) v(xdut.xcore.xstartup.nb2) v(xdut.xcore.xstartup.nb3) v(xdut.xcore.xstartup.nb4) v(xdut.xcore.xstartup.nb5)
-.save v(xdut.xcore.xstartup.ks) v(xdut.xcore.xstartup.run) v(xdut.xcore.xstartup.eh)
-.save v(xdut.xpass.gd)
-.save v(xdut.xdivider.n1)
-.save v(xdut.xlimiter.n1) v(xdut.xlimiter.n2) v(xdut.xlimiter.n3) v(xdut.xlimiter.g)
+.save v(xdut.xcore_vref) v(xdut.xcore_ibias) v(xdut.xcore_isense) v(xdut.xcore_kick)
+.save v(xdut.xcore_xea_tail) v(xdut.xcore_xea_d1) v(xdut.xcore_xea_dm) v(xdut.xcore_xea_ncas) v(xdut.xcore_xea_np) v(xdut.xcore_xea_nc1) v(xdut.xcore_xea_nc2) v(xdut.xcore_xea_nc3)
+.save v(xdut.xcore_xea_y) v(xdut.xcore_xea_d3) v(xdut.xcore_xea_pb) v(xdut.xcore_xea_q) v(xdut.xcore_xea_p)
+.save v(xdut.xcore_xref_n1) v(xdut.xcore_xref_x0) v(xdut.xcore_xref_x1) v(xdut.xcore_xref_v1) v(xdut.xcore_xref_v3) v(xdut.xcore_xref_s1) v(xdut.xcore_xref_s2) v(xdut.xcore_xref_db) v(xdut.xcore_xref_dd)
+.save v(xdut.xcore_xstartup_en) v(xdut.xcore_xstartup_nbs) v(xdut.xcore_xstartup_ed) v(xdut.xcore_xstartup_ev) v(xdut.xcore_xstartup_kx) v(xdut.xcore_xstartup_nb1) v(xdut.xcore_xstartup_nb2) v(xdut.xcore_xstartup_nb3) v(xdut.xcore_xstartup_nb4) v(xdut.xcore_xstartup_nb5)
+.save v(xdut.xcore_xstartup_ks) v(xdut.xcore_xstartup_run) v(xdut.xcore_xstartup_eh)
+.save v(xdut.xpass_gd)
+.save v(xdut.xdivider_n1)
+.save v(xdut.xlimiter_n1) v(xdut.xlimiter_n2) v(xdut.xlimiter_n3) v(xdut.xlimiter_g)
 
 * the same nodes and their parameters as lists, for the benches' own loops
 .control
 set opnodes = ( vin vout xdut.gate xdut.casc xdut.fb
-+ xdut.xcore.vref xdut.xcore.ibias xdut.xcore.isense xdut.xcore.kick
-+ xdut.xcore.xea.tail xdut.xcore.xea.d1 xdut.xcore.xea.dm xdut.xcore.xea.ncas xdut.xcore.xea.np xdut.xcore.xea.nc1 xdut.xcore.xea.nc2 xdut.xcore.xea.nc3
-+ xdut.xcore.xea.y xdut.xcore.xea.d3 xdut.xcore.xea.pb xdut.xcore.xea.q xdut.xcore.xea.p
-+ xdut.xcore.xref.n1 xdut.xcore.xref.x0 xdut.xcore.xref.x1 xdut.xcore.xref.v1 xdut.xcore.xref.v3 xdut.xcore.xref.s1 xdut.xcore.xref.s2 xdut.xcore.xref.db xdut.xcore.xref.dd
-+ xdut.xcore.xstartup.en xdut.xcore.xstartup.nbs xdut.xcore.xstartup.ed xdut.xcore.xstartup.ev xdut.xcore.xstartup.kx xdut.xcore.xstartup.nb1 xdut.xcore.xstartup.nb2 xdut.xcore.xstartup.nb3 xdut.xcore.xstartup.nb4 xdut.xcore.xstartup.nb5
-+ xdut.xcore.xstartup.ks xdut.xcore.xstartup.run xdut.xcore.xstartup.eh
-+ xdut.xpass.gd
-+ xdut.xdivider.n1
-+ xdut.xlimiter.n1 xdut.xlimiter.n2 xdut.xlimiter.n3 xdut.xlimiter.g )
++ xdut.xcore_vref xdut.xcore_ibias xdut.xcore_isense xdut.xcore_kick
++ xdut.xcore_xea_tail xdut.xcore_xea_d1 xdut.xcore_xea_dm xdut.xcore_xea_ncas xdut.xcore_xea_np xdut.xcore_xea_nc1 xdut.xcore_xea_nc2 xdut.xcore_xea_nc3
++ xdut.xcore_xea_y xdut.xcore_xea_d3 xdut.xcore_xea_pb xdut.xcore_xea_q xdut.xcore_xea_p
++ xdut.xcore_xref_n1 xdut.xcore_xref_x0 xdut.xcore_xref_x1 xdut.xcore_xref_v1 xdut.xcore_xref_v3 xdut.xcore_xref_s1 xdut.xcore_xref_s2 xdut.xcore_xref_db xdut.xcore_xref_dd
++ xdut.xcore_xstartup_en xdut.xcore_xstartup_nbs xdut.xcore_xstartup_ed xdut.xcore_xstartup_ev xdut.xcore_xstartup_kx xdut.xcore_xstartup_nb1 xdut.xcore_xstartup_nb2 xdut.xcore_xstartup_nb3 xdut.xcore_xstartup_nb4 xdut.xcore_xstartup_nb5
++ xdut.xcore_xstartup_ks xdut.xcore_xstartup_run xdut.xcore_xstartup_eh
++ xdut.xpass_gd
++ xdut.xdivider_n1
++ xdut.xlimiter_n1 xdut.xlimiter_n2 xdut.xlimiter_n3 xdut.xlimiter_g )
 set opparams = ( ns_vin ns_vout ns_gate ns_casc ns_fb
 + ns_vref ns_ibias ns_isense ns_kick
 + ns_ea_tail ns_ea_d1 ns_ea_dm ns_ea_ncas ns_ea_np ns_ea_nc1 ns_ea_nc2 ns_ea_nc3

@@ -1,6 +1,4 @@
 reader pause: the input falls below the rail and comes back
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .param iload=0.8u vlow=1.1 tpause=4m tgap=30u tedge=1u tstop=6m window=0.5m
 .csparam tpause={tpause}
@@ -18,9 +16,9 @@ vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
 * en and the start-up's pull-down mirror, which must stay off after the return
-.save v(vout) v(vin) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
+.save v(vout) v(vin) v(xdut.xcore_xstartup_en) v(xdut.xcore_xstartup_nbs)
 * the pass gate and the damping capacitor's node, whose source-gate voltages must hold through the gap
-.save v(xdut.gate) v(xdut.xpass.gd)
+.save v(xdut.gate) v(xdut.xpass_gd)
 
 .control
 set num_threads=1
@@ -48,16 +46,16 @@ let t_gap = tpause
 let t_back = tpause + tedge + tgap
 let vout = v(vout)
 let vin = v(vin)
-let en = v(xdut.xcore.xstartup.en)
-let nbs = v(xdut.xcore.xstartup.nbs)
+let en = v(xdut.xcore_xstartup_en)
+let nbs = v(xdut.xcore_xstartup_nbs)
 wrdata returns.txt vout vin en nbs
 echo "sag $&t_gap $&t_back" > events.txt
 echo "back $&t_back $&t_end" >> events.txt
 
 * en and the pull-down mirror after the return, with the reference running
 let from = floor(mean(time le t_back) * length(time) + 0.5)
-let en_max_v = vecmax(v(xdut.xcore.xstartup.en)[from,last])
-let nbs_max_v = vecmax(v(xdut.xcore.xstartup.nbs)[from,last])
+let en_max_v = vecmax(v(xdut.xcore_xstartup_en)[from,last])
+let nbs_max_v = vecmax(v(xdut.xcore_xstartup_nbs)[from,last])
 let vout_before_v = v(vout)[before]
 
 * source-gate voltages of the gate and of gd in the gap against their level before it: the highest and
@@ -66,7 +64,7 @@ let held = floor(mean(time le (tpause - 20u)) * length(time) + 0.5)
 let gap_from = floor(mean(time le (tpause + tedge + 2u)) * length(time) + 0.5)
 let gap_to = floor(mean(time le t_back) * length(time) + 0.5) - 1
 let vsg_gate = (v(vin) - v(xdut.gate)) * 1e3
-let vsg_gd = (v(vin) - v(xdut.xpass.gd)) * 1e3
+let vsg_gd = (v(vin) - v(xdut.xpass_gd)) * 1e3
 let base_gate = mean(vsg_gate[held,before])
 let base_gd = mean(vsg_gd[held,before])
 let gate_up_mv = vecmax(vsg_gate[gap_from,gap_to]) - base_gate

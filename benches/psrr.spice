@@ -1,6 +1,4 @@
 supply rejection at the vin pin, 8 uA load
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param iload=8u rs=10 vlift=0 tstart=5m window=1m

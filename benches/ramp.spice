@@ -1,6 +1,4 @@
 rail peak over fast, middle and slow input ramps from zero to vdd
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param iload=0 tramp=10u tstop=4m window=1m

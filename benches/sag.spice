@@ -1,6 +1,4 @@
 long sags of the input below 1.5 V through the rectifier's source impedance
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .param iload=0.8u rs=3k cstore=1n vhigh={vdd} tsag1=3m tsag2=5m tsag=200u tedge=10u
 .param vsag1=1.2 vsag2=0.8 tstop=8m window=0.5m
@@ -23,7 +21,7 @@ xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload
 
-.save v(vout) v(vin) i(vsrc) v(xdut.xcore.xstartup.en) v(xdut.xcore.xstartup.nbs)
+.save v(vout) v(vin) i(vsrc) v(xdut.xcore_xstartup_en) v(xdut.xcore_xstartup_nbs)
 
 .control
 set num_threads=1
@@ -62,8 +60,8 @@ echo "vin_before_v = $&vin_before_v"
 * traces and events for reduce.py returns; each sag lasts until its return edge has ended
 let vout = v(vout)
 let vin = v(vin)
-let en = v(xdut.xcore.xstartup.en)
-let nbs = v(xdut.xcore.xstartup.nbs)
+let en = v(xdut.xcore_xstartup_en)
+let nbs = v(xdut.xcore_xstartup_nbs)
 wrdata returns.txt vout vin en nbs
 let t_back1 = tsag1 + 2 * tedge + tsag
 let t_back2 = tsag2 + 2 * tedge + tsag

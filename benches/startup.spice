@@ -1,6 +1,4 @@
 start-up from zero, input ramp to vdd in 10 us
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .param iload=8u tstop=200m window=10m
 .csparam tstop={tstop}

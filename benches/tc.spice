@@ -1,6 +1,4 @@
 output temperature coefficient, box method over 0 to 70 C
-.include ../netlist/core.spice
-.include ../netlist/regulator.spice
 .include parts.spice
 .include nodes.spice
 .param tstop=4m window=1m
@@ -38,7 +36,7 @@ foreach celsius 0 27 50 70
   let last = length(time) - 1
   let early = floor(mean(time le (time[last] - window)) * length(time) + 0.5) - 1
   let vend = v(vout)[last]
-  let rend = v(xdut.xcore.vref)[last]
+  let rend = v(xdut.xcore_vref)[last]
   set rend = "$&rend"
   let drift_mv = abs(vend - v(vout)[early]) * 1e3
   let t_end = time[last]

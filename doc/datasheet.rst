@@ -18,7 +18,7 @@ Block diagram
                     ref (from vout) ── vref, ibias                               ├── Cout
                                                                                  └── divider ── fb
 
-The reference, its start-up and the error amplifier form the core, drawn in Magic from the kit's device generators (``doc/layout.rst``). The divider, the pass device with Cout and Cc, and the limiter are schematic, with estimated wire loads. ``doc/design.rst`` gives the design of each block.
+Every block is drawn in Magic from the kit's device generators, and the top cell ``regulator`` places the six leaves with their routes (``doc/layout.rst``). ``doc/design.rst`` gives the design of each block.
 
 Ports
 -----
@@ -48,74 +48,74 @@ trim                               none
 Characteristics
 ---------------
 
-Every row of ``signoff/regulator.toml`` from ``signoff run signoff/regulator.toml`` (all benches at tt, slow and fast), with the worst figure over the corners and where it falls. The regulator rows run with the core extracted (ref, startup and ea from their layout) and the divider, pass device and limiter on their schematic; the reference rows run on the extracted reference alone. The sigma and startup_mismatch rows use seeded mismatch samples. The model rows compare the Verilog-A model (``doc/model.rst``) with the same transistor netlists.
+Every row of ``signoff/regulator.toml`` from ``signoff run signoff/regulator.toml`` (all benches at tt, slow and fast), with the worst figure over the corners and where it falls. The regulator rows run on the top cell's extraction, the six leaves with their routes; the reference, limiter and clamp rows run on that leaf's extraction alone, and divider_ratio on the divider's, in ``signoff/core.toml``. The sigma and startup_mismatch rows use seeded mismatch samples. The model rows compare the Verilog-A model (``doc/model.rst``) with the same transistor netlists.
 
 ==================  ===================================================  ======================  ================  ============================
 row                 figure                                               limit                   worst             where
 ==================  ===================================================  ======================  ================  ============================
-vout_low            lowest vout, vin 1.5 to 3.0 V, 0 and 8 uA, 0, 70 C   at least 1.056 V        1.1222 V          fast, 0 uA, 0 C
-vout_high           highest vout, same sweep                             at most 1.344 V         1.2671 V          slow, 0 uA, 70 C
-sigma               vout sigma, 30 mismatch samples                      at most 36 mV           22.7 mV           tt, 8 uA
-psrr_band           least PSRR, 10 to 100 Hz, 8 uA                       at least 30 dB          66.2 dB           slow
-psrr_wide           least PSRR up to 10 MHz, 8 uA                        at least 12 dB          16.7 dB           slow
+vout_low            lowest vout, vin 1.5 to 3.0 V, 0 and 8 uA, 0, 70 C   at least 1.056 V        1.1221 V          fast, 0 uA, 0 C
+vout_high           highest vout, same sweep                             at most 1.344 V         1.2673 V          slow, 0 uA, 70 C
+sigma               vout sigma, 30 mismatch samples                      at most 36 mV           23.4 mV           tt, 8 uA
+psrr_band           least PSRR, 10 to 100 Hz, 8 uA                       at least 30 dB          66.3 dB           slow
+psrr_wide           least PSRR up to 10 MHz, 8 uA                        at least 12 dB          16.5 dB           slow
 iq                  input current, no load, 2.0 V                        at most 600 nA          250 nA            tt
 iq_hot (stretch)    input current, no load, 2.0 V, 70 C                  at most 1500 nA         361 nA            fast
-pm                  phase margin, 0 and 8 uA, every unity crossing       at least 45 deg         59.8 deg          tt, 8 uA
-settle              within 2% after a 10 us ramp to 2.0 V                at most 2 ms            0.33 ms           slow, 0 uA
+pm                  phase margin, 0 and 8 uA, every unity crossing       at least 45 deg         51.6 deg          tt, 8 uA
+settle              within 2% after a 10 us ramp to 2.0 V                at most 2 ms            0.32 ms           slow, 0 uA
 limiter_leak        limiter current at 2.2 V                             at most 10 nA           2.93 nA           fast
-clamp               vin against a 10 uA source                           at most 3.3 V           3.197 V           slow
-function_tt_low     lowest vout through the life bench                   at least 1.056 V        1.1326 V          tt
-function_tt_high    highest vout through the life bench                  at most 1.344 V         1.2354 V          tt
-function_low        lowest vout through the life bench                   at least 1.056 V        1.0639 V          fast
-function_high       highest vout through the life bench                  at most 1.344 V         1.2925 V          slow
-tc (stretch)        drift, box method, 0 to 70 C                         at most 200 ppm/C       107 ppm/C         tt
-model               model against transistors on vout, input sweep      at most 10 mV           0.46 mV           slow
-startup_final       vout after start-up at 2.0 V                         1.056 to 1.344 V        1.1329 V          fast, 8 uA
+clamp               vin against a 10 uA source                           at most 3.3 V           3.290 V           slow
+function_tt_low     lowest vout through the life bench                   at least 1.056 V        1.1340 V          tt
+function_tt_high    highest vout through the life bench                  at most 1.344 V         1.2356 V          tt
+function_low        lowest vout through the life bench                   at least 1.056 V        1.0646 V          fast
+function_high       highest vout through the life bench                  at most 1.344 V         1.2927 V          slow
+tc (stretch)        drift, box method, 0 to 70 C                         at most 200 ppm/C       106 ppm/C         tt
+model               model against transistors on vout, input sweep       at most 10 mV           0.56 mV           slow
+startup_final       vout after start-up at 2.0 V                         1.056 to 1.344 V        1.1330 V          fast, 8 uA
 startup_corner      vout after start-up at the corner's supply           1.056 to 1.344 V        1.1332 V          fast, 8 uA
-startup_mismatch    vout after start-up, 12 samples, 1.5 V, 8 uA         1.056 to 1.344 V        1.2974 V          slow, sample 11
-startup_peak        rail's peak over 0.1 us, 10 us and 1 ms ramps        at most 1.344 V         1.3105 V          slow, 8 uA, 3.0 V
-psrr_source         PSRR change from a 10 ohm to a 10 kohm source        at most 1 dB            0.003 dB          fast
-divider_ratio       fb/vout error at 10 us, 1 ms and 100 ms              at most 0.5%            0.23%             slow
+startup_mismatch    vout after start-up, 12 samples, 1.5 V, 8 uA         1.056 to 1.344 V        open              slow, sample 3 fails
+startup_peak        rail's peak over 0.1 us, 10 us and 1 ms ramps        at most 1.344 V         1.3138 V          slow, 8 uA, 3.0 V
+psrr_source         PSRR change from a 10 ohm to a 10 kohm source        at most 1 dB            0.002 dB          fast
+divider_ratio       fb/vout error at 10 us, 1 ms and 100 ms              at most 0.5%            0.27%             slow
 vref_range          vref from zero at 1.2 V                              0.75 to 0.95 V          0.7556 V          fast
 ref_current         reference current from the rail                      at most 130 nA          110.5 nA          tt
 min_load            reference current from the rail                      at least 50 nA          86.3 nA           slow
-pause_final         vout 2 ms after a 30 us gap at 1.1 V                 1.056 to 1.344 V        1.1327 V          fast, 8 uA, 1.5 V
-pause_peak          peak after the gap's return to 1.5 or 3.0 V          at most 1.344 V         1.2609 V          slow, 8 uA, 3.0 V
-pause_back          time back in the window after the return             at most 2000 us         16.6 us           slow, 0.8 uA, 3.0 V
+pause_final         vout 2 ms after a 30 us gap at 1.1 V                 1.056 to 1.344 V        1.1328 V          fast, 8 uA, 1.5 V
+pause_peak          peak after the gap's return to 1.5 or 3.0 V          at most 1.344 V         1.2629 V          slow, 8 uA, 3.0 V
+pause_back          time back in the window after the return             at most 2000 us         16.9 us           slow, 0.8 uA, 3.0 V
 pause_en            start-up enable after the return                     at most 0.5 V           0.018 V           slow, 0.8 uA, 3.0 V
-gaps_peak           peak after four 3 us gaps to 0 V through 3 kohm      at most 1.344 V         1.2583 V          slow, 0.8 uA
+gaps_peak           peak after four 3 us gaps to 0 V through 3 kohm      at most 1.344 V         1.2586 V          slow, 0.8 uA
 gaps_final          vout 3 ms after the gaps                             1.056 to 1.344 V        1.1332 V          fast, 8 uA
-gaps_back           time back in the window after the last gap          at most 2000 us         249 us            slow, 8 uA
-sag_peak            peak after 200 us sags to 1.2 and 0.8 V              at most 1.344 V         1.2601 V          slow, 8 uA
+gaps_back           time back in the window after the last gap           at most 2000 us         220 us            slow, 8 uA
+sag_peak            peak after 200 us sags to 1.2 and 0.8 V              at most 1.344 V         1.2616 V          slow, 8 uA
 sag_final           vout 3 ms after the sag to 0.8 V                     1.056 to 1.344 V        1.1332 V          fast, 8 uA
-sag_back            time back in the window after either sag             at most 2000 us         507 us            slow, 8 uA
-model_psrr          model against the psrr bench, 8 uA                   at most 3 dB            1.98 dB           tt
-model_psrr_wide     the model's least PSRR, 8 uA                         at least 12 dB          14.7 dB           slow
+sag_back            time back in the window after either sag             at most 2000 us         486 us            slow, 8 uA
+model_psrr          model against the psrr bench, 8 uA                   at most 3 dB            2.11 dB           fast
+model_psrr_wide     the model's least PSRR, 8 uA                         at least 12 dB          15.0 dB           slow
 ==================  ===================================================  ======================  ================  ============================
 
-The life bench (reader dips of 0.2 V for 12.5 us every 25 us with 1 us edges, and load steps of 0.8 to 8 uA and back in 100 ns) gives these load-step figures, measured from the mean of vout over the 10 us before each step by ``make plots`` (``signoff sim signoff/regulator.toml psrr life --corner tt,slow,fast -j 3 --out build/plots``, core extracted). Each step falls on the falling edge of a reader dip, so the droop includes the input's 0.2 V step in 1 us.
+The life bench (reader dips of 0.2 V for 12.5 us every 25 us with 1 us edges, and load steps of 0.8 to 8 uA and back in 100 ns) gives these load-step figures, measured from the mean of vout over the 10 us before each step by ``make plots`` (``signoff sim signoff/regulator.toml psrr life --corner tt,slow,fast -j 3 --out build/plots``, top cell extracted). Each step falls on the falling edge of a reader dip, so the droop includes the input's 0.2 V step in 1 us.
 
 ==========================================  ============  ============  ============
 figure                                      tt            slow          fast
 ==========================================  ============  ============  ============
-droop on 0.8 to 8 uA (mV)                   70.0          68.5          74.5
-time of the droop's minimum (us)            0.95          0.96          1.01
-overshoot on 8 to 0.8 uA (mV)               35.8          32.6          42.5
-time of the overshoot's maximum (us)        1.96          1.90          2.61
+droop on 0.8 to 8 uA (mV)                   68.7          67.3          74.0
+time of the droop's minimum (us)            0.95          0.96          1.75
+overshoot on 8 to 0.8 uA (mV)               35.7          32.5          42.3
+time of the overshoot's maximum (us)        2.10          2.04          2.48
 ==========================================  ============  ============  ============
 
 Curves
 ------
 
-Output against input at no load and 8 uA, transistors (core extracted) and model, from the model bench's run (``make records-model``), drawn by ``make plots``:
+Output against input at no load and 8 uA, transistors (top cell extracted) and model, from the model bench's run (``make records-model``), drawn by ``make plots``:
 
 .. image:: line.png
 
-PSRR at the pin against frequency at 8 uA, from the psrr bench (core extracted, ``make plots``):
+PSRR at the pin against frequency at 8 uA, from the psrr bench (top cell extracted, ``make plots``):
 
 .. image:: psrr.png
 
-Load steps of 0.8 to 8 uA and back through the life bench (core extracted, ``make plots``):
+Load steps of 0.8 to 8 uA and back through the life bench (top cell extracted, ``make plots``):
 
 .. image:: loadstep.png
 
@@ -126,26 +126,56 @@ Output against temperature, from the model fitted at each corner (``make records
 Input below the rail
 --------------------
 
-When vin falls below vout the loop cannot hold the rail, which then follows the input down. What the IP holds is the return. The pass gate keeps its working source-gate voltage through the gap, so the pass device comes back with its own current, and the start-up stays disarmed while the reference runs. On the benches of the whole class, each after one start-up, with the core extracted (rows above):
+When vin falls below vout the loop cannot hold the rail, which then follows the input down. What the IP holds is the return. The pass gate keeps its working source-gate voltage through the gap, so the pass device comes back with its own current, and the start-up stays disarmed while the reference runs. On the benches of the whole class, each after one start-up, on the top cell's extraction (rows above):
 
-* a 30 us gap to 1.1 V through 10 ohm with 1 us edges, back to 1.5 or 3.0 V: the rail peaks at 1.261 V at most and is back in its window within 17 us;
-* four 3 us gaps of the source to 0 V through 3 kohm into 1 nF, as a reader's amplitude modulation makes: the rail peaks at 1.258 V and is back within 249 us of the last gap;
-* 200 us sags through 3 kohm to 1.2 V and to 0.8 V: the rail peaks at 1.260 V and is back within 507 us.
+* a 30 us gap to 1.1 V through 10 ohm with 1 us edges, back to 1.5 or 3.0 V: the rail peaks at 1.263 V at most and is back in its window within 17 us;
+* four 3 us gaps of the source to 0 V through 3 kohm into 1 nF, as a reader's amplitude modulation makes: the rail peaks at 1.259 V and is back within 220 us of the last gap;
+* 200 us sags through 3 kohm to 1.2 V and to 0.8 V: the rail peaks at 1.262 V and is back within 486 us.
 
 In the deep gaps and the sag to 0.8 V at slow the rail collapses with the pin and the reference stops, and the return is a new start-up. During a gap at 1.1 V the rail sits 50 to 150 mV under the pin, below the window. The figures at each corner and load are in ``doc/design.rst``, and the crossings (slow at 3.0 V, fast at 1.5 V) in ``doc/crossings.rst``.
 
 Area
 ----
 
-====================================  ============
-part                                  area (um2)
-====================================  ============
-core leaves (ref, startup, ea)        17,585
-Cout, five 82 um cap_cmim units       33,620
-Cc, one 58.9 um unit                  3,469
-====================================  ============
+==============================================================  ============
+part                                                            area (um2)
+==============================================================  ============
+core leaves (ref, startup, ea)                                  17,585
+divider                                                         10,546
+pass leaf (pass device, Cout, Cc, damping network, xcg)         46,608
+of which Cout, ten 82 x 41 um cap_cmim halves                   33,620
+limiter                                                         686
+whole IP, top cell ``regulator``, 543.39 x 195.855 um           106,450
+==============================================================  ============
 
-The core's area is signoff's LVS figure for the three drawn leaves. The pass device, the divider, the limiter and the top cell are not drawn yet, so the whole IP's area is not given.
+Areas are signoff's LVS figures (``signoff run signoff/core.toml`` and ``signoff/top.toml``). The
+floorplan is in ``doc/layout.rst``.
+
+Placing the IP
+--------------
+
+``xschem/regulator.sym`` is the IP's symbol, with vin (in), vout (out) and gnd (inout) in the order of
+the subcircuit. Its netlist line is the instance alone, so the tag's deck includes the IP's netlists
+(``netlist/regulator.spice`` and the blocks under it) or the top cell's extraction. A tag's top level
+feeds vin from the rectifier's storage capacitor, takes its logic and memory supply from vout, and
+ties gnd to the tag's substrate ground:
+
+.. code-block:: text
+
+   * tag top level
+   .include regulator/netlist/regulator.spice
+   .include regulator/netlist/core.spice
+   * ... the six leaves' netlists, or the extraction in their place
+   xrect rf_p rf_n vrect gnd rectifier
+   cstore vrect gnd 1n
+   xreg vrect vdd gnd regulator
+   xlogic vdd gnd clk data tag_logic
+
+In xschem the symbol is placed as any subcircuit (``C {regulator.sym} ...``), with label pins on its
+three pins. The IP's own 50.4 pF output capacitor is inside the pass leaf, so the tag adds no
+capacitor on vout; its rectifier's storage capacitor stands in front of vin. The layout's ports are the
+vin strap over the limiter (metal4) and the vout and gnd trunks in the channel over the pass leaf
+(metal5).
 
 Records
 -------
@@ -155,7 +185,7 @@ Records
 Open items
 ----------
 
-* The pass device with its capacitors, the divider and the limiter are schematic with estimated wire loads, and no top cell holds the routes between the leaves, so every regulator row above is reported "met on the schematic" by signoff although the core comes from its extraction.
-* The life bench's lowest vout at fast is 1.0639 V, 8 mV inside the window.
+* At slow, 1.5 V and 8 uA, one of the 12 seeded mismatch samples of the startup_mismatch row (sample 3) does not start on the top cell's extraction: the rail stays near 0.24 V with the reference off. The row stands in ``signoff/pending``, and the cause is in ``doc/failures.rst``.
+* The clamp row's peak at slow is 3.290 V, 10 mV inside its limit, and the life bench's lowest vout at fast is 1.0646 V, 9 mV inside the window.
+* ``doc/records.rst`` was not made again: its model records and its 300-sample mismatch run come from the netlists before the divider, the pass leaf and the limiter were drawn (core extracted, the mismatch run on the schematic of that time).
 * The model carries no start-up and no return from below the rail, its parameters other than vref(T) and the thermal voltage keep their values from the corner's own temperature, and its PSRR is held to the transistors only at 8 uA (``doc/model.rst``).
-* The whole IP's area and an xschem symbol are not given yet.

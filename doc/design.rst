@@ -174,5 +174,5 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
 Planted faults
 --------------
 
-``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, a slip that puts fb at a third of vout. signoff applies it to a copy of the project and reruns the divider_ratio row, which reads an error of 50% at tt, slow and fast. ``tests/faults/cc_on_gate.patch`` puts Cc on the pass gate, which moves the model's PSRR and is caught by the model_psrr_wide row (``doc/model.rst``). The layout's planted fault is described with the layout.
+Each circuit fault patches a block's schematic and its layout together, so that LVS still matches and the extraction carries the slip; signoff applies it to a copy of the project, rebuilds the layout (``make layout``) and reruns the row at tt, slow and fast. ``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, the divider's port label and the top cell's route, a slip that puts fb at a third of vout, and the divider_ratio row of ``signoff/core.toml`` reads an error of 50% at each corner. ``tests/faults/cc_on_gate.patch`` puts Cc's bottom plate on the pass gate in the pass leaf's schematic and layout, and the model_psrr_wide row reads the model's least PSRR at -0.02 to 0.11 dB (``doc/model.rst``). The layout's planted fault is described with the layout.
 

@@ -140,13 +140,13 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - F3
      - makes the all-drawn sign-off optimistic
      - route estimates and n-well capacitance are missing once every leaf is drawn alone
-     - kept for the drawing of the remaining leaves
-     - open: the remaining leaves and the top cell are not drawn yet
+     - the top cell regulator places the six leaves with hand-drawn routes, and regulator.toml lists it with its layout, so every regulator bench runs on its one flat extraction; the divider's and limiter's wells are estimated lines that scripts/wells.py adds to the extraction
+     - every regulator row on the top cell's extraction at tt, slow and fast; top_startup row in signoff/top.toml
    * - F4
      - turns CI red once the divider is drawn
      - divider_tap patches only the schematic
-     - kept for the drawing of the divider
-     - open: the divider is not drawn yet
+     - divider_tap and cc_on_gate patch the schematic and the layout together, with build = "make layout"
+     - divider_tap caught by divider_ratio (signoff/core.toml), cc_on_gate by model_psrr_wide, each at tt, slow and fast
    * - F5
      - makes the model's spectra wrong
      - a model of DC elements only misses the rejection near 1 MHz

@@ -185,3 +185,27 @@ Model's offset as a quadratic in vin
 Model fault caught by a crash
    A slip that puts the amplifier's bias on isense at the core's instance, that ties its rail port to vin, or that swaps vref and isense at the start-up's instance made the dc bench stop with an error before its sweep (a time step too small, or a rail still moving by 6 to 13 mV), and a crash is no catch. The model's fault moves Cc onto the pass gate instead, which every bench runs through.
 
+
+Cout units over the MIM limit
+   The kit's deck refuses more than 5,625 um2 of MIM in one device (MIM.g), and each Cout unit was 82 x 82 um. Each unit is drawn and netlisted as two 82u x 41u halves in parallel, which adds 0.07% of perimeter capacitance.
+
+Vias on the resistor's heads
+   The kit's rhigh generator puts a via1 on each head by default, and the 25 segments of the damping resistor came out with metal2 pads under the least area (M2.d). The segments are drawn with vias 0, and only the two ends of the chain carry a via.
+
+Resistor lost in the top cell
+   The first top cell was written by the Magic run that had drawn the leaves. Magic wrote the implants afresh, the rhigh segments' pSD left their cell, and the top cell's LVS found no rhigh (gate and gd unmatched) though the pass leaf alone matched. The top cell is now drawn in a Magic run of its own that reads the leaves' GDS as they are (readonly), after scripts/rhigh_layers.py has added the resistor's layers to the pass leaf.
+
+Pass fingers the other way round
+   The loop bench opens the loop in the top cell's flat extraction by moving the pass device's gate terminals onto a probe net, and it checks that the moved fingers add up to 80 um. The extraction gave four of the eight fingers with drain and source exchanged, so it found 40 um and stopped. A finger is now taken in either orientation.
+
+Damping network in the model
+   With the damping resistor drawn as 25 segments, each with its own body capacitance, the gate's admittance to vin at 10 MHz no longer fitted a capacitor beside a series R-C, and the model bench stopped at tt and slow. The fit now takes 100 Hz to 2 MHz, where the lumped network holds; the model's PSRR stays within 2.11 dB of the transistors' (model bench, tt, slow and fast, top cell extracted).
+
+Divider ratio on the extraction
+   On the drawn divider with the estimated wells (36 fF on each net, against 20 fF before) and its extracted wiring, the ratio 10 us after power-up was 0.6625 at tt, 0.62% under 2/3 and over the 0.5% of the divider_ratio row. xcf went from 11.15 to 12.9 um (187 to 250 fF), which gives at most 0.27% (at slow) on the extracted leaf at tt, slow and fast.
+
+Start-up with mismatch on the top cell
+   On the top cell's extraction, seeded sample 3 of the 12 at slow, 1.5 V and 8 uA does not start (startup bench, startup_mismatch row). The rail stops near 0.24 V with en high, nbs at 0.58 V and the gate at 0.75 V, so the pass device carries the load at that rail, and the reference never starts (vref 0.01 V). The 1u/2u pull-down xms1 loses to the amplifier's buffer, which the pass replica biases before the reference runs. With the core alone extracted, the 12 samples had ended from 1.224 to 1.297 V; the extraction of every leaf draws each finger's mismatch apart, so the samples are new draws. A longer run (0.4 s) did not help. The row stands open in signoff/pending; a stronger pull-down or a weaker replica bias before release is the next step, and needs the start-up leaf redrawn.
+
+Rows moved by the drawn leaves and the routes
+   Against the last run before the top cell (``signoff run signoff/regulator.toml`` with the core extracted and the divider, pass leaf and limiter on their schematics with estimated wire loads), two rows moved by more than a quarter of their margin on the top cell's extraction. No run with every block on its schematic was made for this comparison, because the benches' node list now follows the flat extraction's names. The least phase margin fell from 59.8 to 51.6 degrees (tt, 8 uA; 51.6 at slow), where the loop gain at 8 uA comes back near 0 dB around 0.8 MHz: the drawn pass leaf and the routes give the gate 16.5 fF to vin and 6.5 fF to ground against the 20 fF to ground that was estimated, and casc 33 fF of Cc's bottom plate. It stays over 45 degrees, so the circuit is left as it is. The clamp row's peak at slow rose from 3.197 to 3.290 V, against 3.3 V, while the settled clamp level is 2.720 V: at slow and 0 C the stack's picoamp currents must now charge the estimated well junctions (26 fF on each of n1, n2 and n3) and the drawn sink's gate before the sink turns on, so vin runs past its clamp level under the 10 uA source. The estimates are kept as they are. Every other row moved by less than a quarter of its margin.

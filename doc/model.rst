@@ -47,7 +47,7 @@ vref_line, i_rail                        reference bench at 1.056, 1.2 and 1.344
 ratio                                    ``divider.spice``, operating point at the rail          fb/top with the pair's input device on fb
 is_p, vt_p, n_p, lambda_p                ``pass.spice``, drain current against vsg; gm, gds      EKV through both loads' currents, gm and gds
 vsg_low, vsg_high, i_high, gm_p_high     ``pass.spice`` sweep                                   vsg at the rail's own load and at 8 uA more
-c_gv, r_d, c_d                           ``pass.spice``, gate driven, current into vin          capacitor beside a series R-C, 100 Hz to 10 MHz
+c_gv, r_d, c_d                           ``pass.spice``, gate driven, current into vin          capacitor beside a series R-C, 100 Hz to 2 MHz
 c_gd, c_gg, c_c, c_out                   ``pass.spice``, gate and vout driven                   capacitive parts at 1 MHz
 vos*_low, vos*_high, gm_*, imax_*, iq_*  ``ea.spice``, output current against fb, gate held     balance, slope and tanh limit at five vin
 tau_gm, gmc, c_casc                      ``ea_ac.spice``, fb driven; casc driven by a current   one pole; conductance and capacitance of casc
@@ -60,15 +60,15 @@ Every block run is simulated at the corner with the same header and cells as the
 Comparison
 ----------
 
-The model bench then compiles the model, sweeps its input from 1.5 to 3.0 V through 10 ohm and 1 nF at no load and at 8 uA, and compares it with the dc bench's slow transient sweep of the regulator on the rising part of its input, every 50 mV. It runs the psrr bench at 8 uA as well and compares the two PSRR curves at 100 Hz, 100 kHz and their least values. With the core extracted, ``make records-model`` (``signoff sim signoff/regulator.toml model --corner tt,slow,fast -j 3 --out build/records/model``) gives:
+The model bench then compiles the model, sweeps its input from 1.5 to 3.0 V through 10 ohm and 1 nF at no load and at 8 uA, and compares it with the dc bench's slow transient sweep of the regulator on the rising part of its input, every 50 mV. It runs the psrr bench at 8 uA as well and compares the two PSRR curves at 100 Hz, 100 kHz and their least values. On the top cell's extraction, the model bench of ``signoff run signoff/regulator.toml`` gives (``make records-model`` runs the same bench into ``build/records/model``):
 
 ===========================================  ============  ============  ============
 figure                                       tt            slow          fast
 ===========================================  ============  ============  ============
-vout, model against transistors (mV)         0.35          0.46          0.26
-PSRR at 100 Hz, transistors / model (dB)     69.7 / 70.0   66.2 / 66.6   68.8 / 70.0
-PSRR at 100 kHz, transistors / model (dB)    26.4 / 27.5   26.1 / 27.3   26.2 / 27.4
-least PSRR, transistors / model (dB)         17.0 / 15.0   16.7 / 14.7   17.8 / 15.9
+vout, model against transistors (mV)         0.47          0.56          0.38
+PSRR at 100 Hz, transistors / model (dB)     68.8 / 70.2   66.9 / 66.6   68.1 / 70.1
+PSRR at 100 kHz, transistors / model (dB)    26.4 / 28.3   26.1 / 28.1   26.2 / 28.3
+least PSRR, transistors / model (dB)         16.7 / 15.5   16.5 / 15.0   17.6 / 16.4
 ===========================================  ============  ============  ============
 
 The rows ``model`` (10 mV), ``model_psrr`` (3 dB) and ``model_psrr_wide`` (the model's least PSRR at least the 12 dB of psrr_wide) hold these at every corner. Above 1 MHz the model's PSRR lies 3 to 5 dB under the transistors', where the fitted bias response (one pole and one resonance) misses part of the amplifier's measured response between 1 and 3 MHz.
@@ -81,4 +81,4 @@ The model starts at its DC solution. It holds no start-up, no kick of the refere
 Planted fault
 -------------
 
-``tests/faults/cc_on_gate.patch`` moves Cc from the cascode's source onto the pass gate, a slip in one net name that makes the compensation Miller's. The pass block's runs then put Cc into c_gd, the model follows it, and its least PSRR falls to about 0 dB at tt, slow and fast (0.07, 0.02 and 0.14 dB in a run of the patched copy, with the transistors at -0.00, -0.05 and 0.06 dB), so the ``model_psrr_wide`` row catches it.
+``tests/faults/cc_on_gate.patch`` moves Cc from the cascode's source onto the pass gate in the pass leaf's schematic and layout together, a slip in one net name that makes the compensation Miller's. The pass block's runs then put Cc into c_gd, the model follows it, and its least PSRR falls to about 0 dB at tt, slow and fast (-0.02 to 0.11 dB in a run of the patched copy on its extraction, with the transistors at 0.01 dB at fast), so the ``model_psrr_wide`` row catches it.

@@ -193,3 +193,30 @@ proc lay::portlabel {name layer x y} {
     label $name c $layer
     port make
 }
+
+# A drawn leaf as a cell to place: its port labels become its pins, as lay::mos does for a device.
+proc lay::leaf {name} {
+    variable devpins
+    variable devbox
+    select clear
+    set top [cellname list self]
+    load $name -silent
+    units microns
+    select top cell
+    set devbox($name) [lmap v [box values] {lay::grid $v}]
+    select area label
+    set found {}
+    foreach lab [lindex [what -list] 1] {
+        set n [lindex $lab 0]
+        if {[dict exists $found $n]} {continue}
+        findlabel $n
+        set b [box values]
+        set x [lay::grid [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]]
+        set y [lay::grid [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
+        dict set found $n [list $x $y]
+    }
+    set devpins($name) $found
+    select clear
+    load $top -silent
+    return $name
+}

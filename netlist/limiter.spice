@@ -13,10 +13,11 @@ xpd g gnd gnd gnd sg13_lv_nmos w=1u l=4u
 * sink
 xs vin g gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4
 
-* estimated wire load
-c1 n1 gnd 2f
-c2 n2 gnd 2f
-c3 n3 gnd 2f
-cg g gnd 5f
+* n-well junctions, estimated
+* Each well is 14.76 x 4.58 um. LVS takes no plain capacitor and the kit's extraction has no n-well
+* junction, so scripts/wells.py adds these lines to the extracted netlist.
+*well: cw2 n1 gnd 26f
+*well: cw3 n2 gnd 26f
+*well: cw4 n3 gnd 26f
 
 .ends

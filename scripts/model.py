@@ -495,7 +495,7 @@ def characterise_pass(runner, vdd, rail, i_low, thermal):
     params |= {"i_high": i_high, "gm_p_high": gm_pass, "vsg_low": vsg_low, "vsg_high": vsg_high}
 
     # the gm current leaves vin and enters vout, so the gate's own admittance to vin is what stays
-    band = (gate["frequency"] >= 100) & (gate["frequency"] <= 10e6)
+    band = (gate["frequency"] >= 100) & (gate["frequency"] <= 2e6)
     params |= fit_damping(gate["frequency"][band], gate["g_vin"][band] + gate["g_vout"][band].real)
     omega = 2 * math.pi * 1e6
     params["c_gd"] = at_frequency(gate, "g_vout", 1e6).imag / omega

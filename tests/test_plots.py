@@ -15,8 +15,7 @@ HEADERS = {
     "slow": "* run at ss, 1.5 V, 0 C, res wcs, cap wcs, hbt wcs",
     "fast": "* run at ff, 3 V, 70 C, res bcs, cap bcs, hbt bcs",
 }
-CELLS = ["* ref, extracted by Magic", "* startup, extracted by Magic", "* ea, extracted by Magic",
-         "* divider", "* pass", "* limiter"]
+CELLS = ["* regulator, extracted by the project", "* regulator", ".subckt regulator vin vout gnd", ".ends"]
 
 STEP_UP, STEP_DOWN, EDGE = 3.5e-3, 4.5e-3, 100e-9
 LEVEL, REGULATION = 1.2, 0.01
@@ -142,7 +141,7 @@ def test_writes_plots_and_figures(tmp_path, capsys):
 
     text = (run / "figures.txt").read_text()
     assert capsys.readouterr().out == text
-    assert "core extracted" in text
+    assert "top cell's extraction" in text
     lines = [line.split() for line in text.splitlines() if line.startswith("slow")]
     assert lines[0][1:] == ["70.0", "46.0", "12.0", "1e+06"]
     assert lines[1][1:] == ["1.2000", "70.0", "2.00", "1.1900", "35.0", "5.00"]
@@ -191,7 +190,7 @@ def test_garbled_file_fails(tmp_path, capsys, bench, name, damage, message):
 
 @pytest.mark.parametrize("folder, text, message", [
     ("psrr/slow_iload_8u/run.sp", "* run at ff, 3 V, 70 C\n", "not the slow corner"),
-    ("life/tt/cells.spice", "* ref\n* startup\n* ea\n* divider\n* pass\n* limiter\n", "ref is not the extracted view"),
+    ("life/tt/cells.spice", "* regulator\n", "regulator is not the extracted view"),
 ], ids=["wrong_corner", "schematic_core"])
 def test_wrong_run_fails(tmp_path, capsys, folder, text, message):
     run = write_run(tmp_path / "run")

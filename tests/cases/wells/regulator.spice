@@ -1,0 +1,3 @@
+.subckt regulator vin vout gnd
+xdivider vout fb gnd divider
+.ends

@@ -14,51 +14,48 @@ A nanopower series regulator for the power-management front end of a passive UHF
                                                                                └── divider ── fb
 ```
 
-ref, startup and ea form the core, drawn in Magic from the kit's device generators (`layout/`, see `doc/layout.rst`); every simulation uses their extracted netlists. The divider, the pass device with Cout and Cc, and the limiter stay schematic, with estimated wire loads.
+Every block is drawn in Magic from the kit's device generators (`layout/`, see `doc/layout.rst`), and a top cell, `regulator`, places the six leaves and draws the routes between them. Every bench of the whole regulator simulates the top cell's one extraction; the benches of one leaf simulate that leaf's extraction.
 
 ## Results
 
-The table holds the whole regulator with the core extracted (ref, startup and ea from their layout, the other blocks schematic) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from `signoff run signoff/regulator.toml`, the run that CI makes, taken from its `spec/values.csv` as the range at each corner. `doc/datasheet.rst` gives each row's limit and worst figure. Items still open stand in `signoff/pending`, which `signoff run` prints.
+The table holds the whole regulator on the top cell's extraction (the six drawn leaves with their routes, with the estimated n-well junctions of the divider and the limiter) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from `signoff run signoff/regulator.toml`, the run that CI makes, taken from its `spec/values.csv` as the range at each corner. The rows of one leaf (limiter, clamp, reference) run on that leaf's extraction. `doc/datasheet.rst` gives each row's limit and worst figure. Items still open stand in `signoff/pending`, which `signoff run` prints.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
 | output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.192 to 1.202 | 1.258 to 1.267 | 1.122 to 1.134 | vout_low, vout_high, met |
-| output through the life bench (V) | 1.133 to 1.235 | 1.194 to 1.293 | 1.064 to 1.178 | function_tt_low, function_tt_high, function_low, function_high, met |
-| PSRR from 10 to 100 Hz, 8 uA (dB) | 69.7 | 66.2 | 68.8 | psrr_band, met |
-| least PSRR up to 10 MHz, 8 uA (dB) | 17.0 | 16.7 | 17.8 | psrr_wide, met |
-| PSRR change from a 10 ohm to a 10 kohm source (dB) | 0.0005 | 0.001 | 0.003 | psrr_source, met |
-| least phase margin, 0 and 8 uA (deg) | 59.8 | 61.8 | 61.1 | pm, met |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.26 to 0.28 | 0.29 to 0.33 | 0.24 to 0.26 | settle, met |
+| output through the life bench (V) | 1.134 to 1.236 | 1.196 to 1.293 | 1.065 to 1.178 | function_tt_low, function_tt_high, function_low, function_high, met |
+| PSRR from 10 to 100 Hz, 8 uA (dB) | 68.8 | 66.3 | 68.1 | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA (dB) | 16.7 | 16.5 | 17.6 | psrr_wide, met |
+| PSRR change from a 10 ohm to a 10 kohm source (dB) | 0.0004 | 0.001 | 0.002 | psrr_source, met |
+| least phase margin, 0 and 8 uA (deg) | 51.6 | 51.6 | 58.2 | pm, met |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.25 to 0.27 | 0.28 to 0.32 | 0.23 to 0.25 | settle, met |
 | output at the end of the start-up, 2.0 V and the corner's own supply, 0 and 8 uA (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | startup_final, startup_corner, met |
-| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 1.224 to 1.297 | | startup_mismatch, met |
-| rail's peak over the ramp set (V) | 1.198 to 1.201 | 1.258 to 1.310 | 1.133 to 1.136 | startup_peak, met |
+| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 11 samples 1.18 to 1.24, sample 3 does not start | | startup_mismatch, open |
+| rail's peak over the ramp set (V) | 1.198 to 1.211 | 1.262 to 1.314 | 1.133 to 1.137 | startup_peak, met |
 | rail after a 30 us gap to 1.1 V (V) | 1.197 to 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | pause_final, met |
-| rail's peak after the gap, back to 1.5 or 3.0 V (V) | 1.198 to 1.201 | 1.258 to 1.261 | 1.134 to 1.157 | pause_peak, met |
-| time back in the window after the gap (us) | 0.2 to 0.6 | 0.2 to 16.6 | 0.3 to 0.9 | pause_back, met |
+| rail's peak after the gap, back to 1.5 or 3.0 V (V) | 1.198 to 1.203 | 1.259 to 1.263 | 1.134 to 1.150 | pause_peak, met |
+| time back in the window after the gap (us) | 0.2 to 0.6 | 0.2 to 16.9 | 0.3 to 0.9 | pause_back, met |
 | start-up enable after the return (V) | 0.013 | 0.018 | 0.011 | pause_en, met |
-| rail's peak after four 3 us gaps to 0 V through 3 kohm (V) | 1.198 | 1.258 | 1.134 | gaps_peak, met |
-| time back in the window after the gaps (us) | 8 to 22 | 67 to 249 | 0.5 to 11 | gaps_back, met |
-| rail's peak after 200 us sags to 1.2 and 0.8 V through 3 kohm (V) | 1.199 to 1.202 | 1.258 to 1.260 | 1.172 to 1.186 | sag_peak, met |
-| time back in the window after the sags (us) | 2 to 23 | 46 to 507 | 0 to 12 | sag_back, met |
-| rail 3 ms after the gaps and after the sags (V) | 1.198 | 1.258 | 1.133 to 1.134 | gaps_final, sag_final, met |
+| rail's peak after four 3 us gaps to 0 V through 3 kohm (V) | 1.198 | 1.259 | 1.135 | gaps_peak, met |
+| time back in the window after the gaps (us) | 7 to 21 | 64 to 220 | 0.7 to 14 | gaps_back, met |
+| rail's peak after 200 us sags to 1.2 and 0.8 V through 3 kohm (V) | 1.200 to 1.205 | 1.259 to 1.262 | 1.181 to 1.189 | sag_peak, met |
+| time back in the window after the sags (us) | 2 to 23 | 45 to 486 | 0 to 12 | sag_back, met |
+| rail 3 ms after the gaps and after the sags (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | gaps_final, sag_final, met |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
-| input against a 10 uA source (V) | 2.83 | 3.20 | 2.64 | clamp, met |
-| divider ratio error from power-up (%) | 0.006 | 0.230 | 0.002 | divider_ratio, met |
+| input against a 10 uA source (V) | 2.90 | 3.29 | 2.66 | clamp, met |
 | vref from the reference bench (V) | 0.7992 | 0.8397 | 0.7556 | vref_range, met |
 | quiescent current, no load, 2.0 V (nA) | 250 | | | iq, met |
 | quiescent current at 70 C (nA) | | | 361 | iq_hot (stretch), met |
-| output drift, 0 to 70 C (ppm/C) | 107 | | | tc (stretch), met |
-| output sigma, 30 mismatch samples, 8 uA (mV) | 22.7 | | | sigma, met |
+| output drift, 0 to 70 C (ppm/C) | 106 | | | tc (stretch), met |
+| output sigma, 30 mismatch samples, 8 uA (mV) | 23.4 | | | sigma, met |
 | reference current from the rail (nA) | 110.5 | 86.3 | | ref_current, min_load, met |
-| Verilog-A model against the transistors on vout over the input sweep (mV) | 0.35 | 0.46 | 0.26 | model, met |
-| model's PSRR against the psrr bench at 100 Hz, 100 kHz and the least value (dB) | 1.98 | 1.95 | 1.89 | model_psrr, met |
-| model's least PSRR at 8 uA (dB) | 15.0 | 14.7 | 15.9 | model_psrr_wide, met |
+| Verilog-A model against the transistors on vout over the input sweep (mV) | 0.47 | 0.56 | 0.38 | model, met |
+| model's PSRR against the psrr bench at 100 Hz, 100 kHz and the least value (dB) | 1.88 | 1.97 | 2.11 | model_psrr, met |
+| model's least PSRR at 8 uA (dB) | 15.5 | 15.0 | 16.4 | model_psrr_wide, met |
 
-The core's own configuration, `signoff/core.toml`, checks the three drawn leaves (DRC, LVS, extraction) and holds each to a row of its own on its extracted netlist: vref 0.7992, 0.8397 and 0.7556 V at tt, slow and fast, the amplifier's offset as a follower within 1.6 mV, and the start-up's current after release under 0.1 nA. The leaves take 17,585 um2.
+The leaves' own configuration, `signoff/core.toml`, checks the six drawn leaves (DRC, LVS, extraction) and holds each to a row of its own on its extraction: vref 0.7992, 0.8397 and 0.7556 V at tt, slow and fast, the amplifier's offset as a follower, the start-up's current after release, the divider's ratio error from power-up (0.018, 0.275 and 0.006%), the limiter's current at 2.2 V (0.21, 0.014 and 2.93 nA) and the pass leaf's gate resistance to vin at 300 kHz (2.72, 3.58 and 1.87 Mohm). The top cell's configuration, `signoff/top.toml`, checks the top cell (DRC, LVS against the whole schematic) and its start-up from zero at 8 uA. The IP takes 106,450 um2, of which the pass leaf with Cout is 46,608 um2.
 
-Cout is 50.4 pF of cap_cmim, 33,620 um2.
-
-A Verilog-A model (`model/regulator.va`, compiled by OpenVAF) is fitted at each corner from runs of the blocks alone by the model bench (`scripts/model.py`) and held to the transistors, as described in `doc/model.rst`. It carries the records too long for CI, which `make records` writes to `doc/records.rst` with a 300-sample mismatch run on the schematic. `make plots` draws the datasheet's curves.
+A Verilog-A model (`model/regulator.va`, compiled by OpenVAF) is fitted at each corner from runs of the blocks alone by the model bench (`scripts/model.py`) and held to the transistors, as described in `doc/model.rst`. It carries the records too long for CI, which `make records` writes to `doc/records.rst` with a 300-sample mismatch run on the schematic. `make plots` draws the datasheet's curves. `xschem/regulator.sym` is the IP's symbol.
 
 ## Ports
 
@@ -71,12 +68,12 @@ A Verilog-A model (`model/regulator.va`, compiled by OpenVAF) is fitted at each 
 ## Commands
 
     make typical    # the regulator's benches at typical, printing each figure
-    make test       # the core's layout, pytest, then signoff run on signoff/core.toml and signoff/regulator.toml
+    make test       # the layout, pytest, then signoff run on signoff/core.toml, signoff/top.toml and signoff/regulator.toml
 
-Longer runs, not in CI: `make records` (doc/records.rst), `make plots` (the datasheet's curves) and `make layout-png` (the leaf pictures in doc/layout.rst).
+Longer runs, not in CI: `make records` (doc/records.rst), `make plots` (the datasheet's curves) and `make layout-png` (the leaf and floorplan pictures in doc/layout.rst).
 
 The IP has no logic, so the sign-off's logic rows (bench, reset test, flow, logic fault) do not apply.
 
 ## Tools
 
-ngspice (45 was used), Magic (8.3), netgen, KLayout, OpenVAF for the Verilog-A model, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+ngspice (45 was used), Magic (8.3), netgen, KLayout, OpenVAF for the Verilog-A model, xschem for the symbol (not run by CI), the IHP SG13G2 PDK under PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
