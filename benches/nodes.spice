@@ -1,4 +1,5 @@
 * named nodes of the regulator, for the operating point after a transient
+* the names are the top cell's flat extraction's, where x1/n becomes x1_n
 * every named node is set, because Newton from a partial guess can land in the zero state or at vout near vin
 * a node is added to each of the five groups below, at the same place in both lists
 * a node missing from the netlist stops ngspice at its .nodeset, before any .control block runs, and a listed node that is not saved stops the bench's own loop

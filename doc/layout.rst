@@ -7,7 +7,7 @@ size is drawn once by the kit's own generator (``sg13g2::sg13_hv_nmos_draw`` and
 ``sg13g2::cap_cmim_draw`` with guard 0), and the leaf files place those cells and wire them by hand.
 ``layout/lib.tcl`` holds the few drawing helpers that the leaves share: a device cell, a placement, a
 drop from a pin to a track, a track, a strap, a via stack, a guard ring from the kit's own
-``sg13g2::guard_ring``, and a port label. Every path, track and strap is written in the leaf's file.
+``sg13g2::guard_ring``, a port label, and a drawn leaf taken as a cell to place (its port labels as pins). Every path, track and strap is written in the leaf's file.
 
 The kit's extraction has no n-well capacitance, and LVS takes no plain capacitor, so the divider's and
 the limiter's well junctions are estimated lines (``*well:``) in their schematics, at 0.1 fF/um2 of well

@@ -4,7 +4,7 @@
 # ports face the amplifier's left edge across a vertical channel, which also carries isense and kick
 # up to the reference.
 #
-# Routes: metal5 runs horizontally in the channels and over the leaves where they have no capacitor,
+# Routes: metal5 runs horizontally in the channels (and a few um up from the pass leaf's ports) and over the leaves where they have no capacitor,
 # metal4 runs vertically, down into a leaf through via3 onto its metal3 track or through via4 onto its
 # metal4 strap. The leaves' own metal4 is a few straps, so each drop is placed clear of them.
 # Instance names follow the schematic's hierarchy, so the flat extraction keeps its net names.
@@ -27,12 +27,6 @@ proc top::drop {x y0 y1} {
 proc top::run {y x0 x1 {w ""}} {
     if {$w eq ""} {set w $top::w5}
     lay::wire metal5 $x0 $y $x1 $y $w
-}
-
-# from a metal3 track at (x, y) up to metal5: via3 and via4 stacked
-proc top::up {x y} {
-    lay::via 3 $x $y
-    lay::via 4 $x $y
 }
 
 # a metal3 stub at y from a leaf's track end at x0 to a drop at x1, with via3 onto the drop
