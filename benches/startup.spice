@@ -1,11 +1,11 @@
-start-up from zero, input ramp to vdd in 10 us
+start-up from zero, input ramp to vdd in tramp through rs into the storage
 .include parts.spice
-.param iload=8u tstop=200m window=10m
+.param iload=8u tramp=10u rs=10 tstop=200m window=10m
 .csparam tstop={tstop}
 .csparam window={window}
 
-vsrc src 0 dc {vdd} pwl(0 0 10u {vdd})
-xrect src vin 0 rectifier rs=10 cstore=1n
+vsrc src 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xrect src vin 0 rectifier rs={rs} cstore=1n
 xdut vin vout 0 regulator
 vctl ctl 0 {iload * 1e6}
 xload vout ctl 0 tagload

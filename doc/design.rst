@@ -42,7 +42,7 @@ The enable falls only through a series path that needs both the reference's isen
 
 Once released, en is held at ground while the reference runs. An inverter from vout on the chain's diode node nbs drives run high while the chain is off, and xmh1 on run in series with xmh2 on isense (800 times the isense diode) sinks the 2 uA that a 1.9 V edge in 1 us couples into en through its capacitor. The hold carries no current while en sits at ground, and it lets go when the reference stops (isense falls) or the rail collapses (run falls with vout), so the start-up re-arms after a sag deep enough to stop the reference and only then. The pause bench prints en's highest level after the return (``pause_en``). The gate pull-down draws 1 nA with en at 0.75 V at the fast corner and 70 C and needs more elsewhere (a DC sweep of the start-up alone at tt, ss and ff, 0 and 70 C, outside the project), so the row's limit is 0.5 V.
 
-The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``), and the ramp bench over 0.1 us, 10 us and 1 ms ramps to 2.0 and 3.0 V (``startup_peak``). 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) must start too.
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``), and at 1.5 V and 8 uA after a 10 ms input ramp through 1 kohm into 1 nF, held 40 ms (``startup_slow``, open: at fast the rail falls back towards zero, see the failure notes); the ramp bench over 0.1 us, 10 us and 1 ms ramps to 2.0 and 3.0 V (``startup_peak``). 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) must start too.
 
 Loop
 ----

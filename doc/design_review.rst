@@ -167,3 +167,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
      - on a fresh clone ``make typical`` failed for ten of its benches because the layout was not drawn
      - every target that simulates the regulator has the layout as a prerequisite
      - ``make typical`` on a fresh clone
+   * - P4
+     - blocks startup_slow
+     - 10 ms ramp to 1.5 V, 8 uA, 70 C: en, on 1 pF alone, emptied before the reference ran, rail near zero
+     - none landed yet (see the failure notes)
+     - startup_slow row, open
