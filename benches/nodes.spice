@@ -11,7 +11,7 @@
 .param ns_ea_y=0 ns_ea_d3=0 ns_ea_pb=0 ns_ea_q=0 ns_ea_p=0
 .param ns_ref_n1=0 ns_ref_x0=0 ns_ref_x1=0 ns_ref_v1=0 ns_ref_v3=0 ns_ref_s1=0 ns_ref_s2=0 ns_ref_db=0 ns_ref_dd=0
 .param ns_su_en=0 ns_su_nbs=0 ns_su_ed=0 ns_su_ev=0 ns_su_kx=0 ns_su_nb1=0 ns_su_nb2=0 ns_su_nb3=0 ns_su_nb4=0 ns_su_nb5=0
-.param ns_su_ks=0 ns_su_run=0 ns_su_eh=0
+.param ns_su_ks=0 ns_su_run=0 ns_su_eh=0 ns_su_eu=0
 .param ns_pass_gd=0
 .param ns_div_n1=0
 .param ns_lim_n1=0 ns_lim_n2=0 ns_lim_n3=0 ns_lim_g=0
@@ -22,7 +22,7 @@
 .nodeset v(xdut.xcore_xea_y)={ns_ea_y} v(xdut.xcore_xea_d3)={ns_ea_d3} v(xdut.xcore_xea_pb)={ns_ea_pb} v(xdut.xcore_xea_q)={ns_ea_q} v(xdut.xcore_xea_p)={ns_ea_p}
 .nodeset v(xdut.xcore_xref_n1)={ns_ref_n1} v(xdut.xcore_xref_x0)={ns_ref_x0} v(xdut.xcore_xref_x1)={ns_ref_x1} v(xdut.xcore_xref_v1)={ns_ref_v1} v(xdut.xcore_xref_v3)={ns_ref_v3} v(xdut.xcore_xref_s1)={ns_ref_s1} v(xdut.xcore_xref_s2)={ns_ref_s2} v(xdut.xcore_xref_db)={ns_ref_db} v(xdut.xcore_xref_dd)={ns_ref_dd}
 .nodeset v(xdut.xcore_xstartup_en)={ns_su_en} v(xdut.xcore_xstartup_nbs)={ns_su_nbs} v(xdut.xcore_xstartup_ed)={ns_su_ed} v(xdut.xcore_xstartup_ev)={ns_su_ev} v(xdut.xcore_xstartup_kx)={ns_su_kx} v(xdut.xcore_xstartup_nb1)={ns_su_nb1} v(xdut.xcore_xstartup_nb2)={ns_su_nb2} v(xdut.xcore_xstartup_nb3)={ns_su_nb3} v(xdut.xcore_xstartup_nb4)={ns_su_nb4} v(xdut.xcore_xstartup_nb5)={ns_su_nb5}
-.nodeset v(xdut.xcore_xstartup_ks)={ns_su_ks} v(xdut.xcore_xstartup_run)={ns_su_run} v(xdut.xcore_xstartup_eh)={ns_su_eh}
+.nodeset v(xdut.xcore_xstartup_ks)={ns_su_ks} v(xdut.xcore_xstartup_run)={ns_su_run} v(xdut.xcore_xstartup_eh)={ns_su_eh} v(xdut.xcore_xstartup_eu)={ns_su_eu}
 .nodeset v(xdut.xpass_gd)={ns_pass_gd}
 .nodeset v(xdut.xdivider_n1)={ns_div_n1}
 .nodeset v(xdut.xlimiter_n1)={ns_lim_n1} v(xdut.xlimiter_n2)={ns_lim_n2} v(xdut.xlimiter_n3)={ns_lim_n3} v(xdut.xlimiter_g)={ns_lim_g}
@@ -34,7 +34,7 @@
 .save v(xdut.xcore_xea_y) v(xdut.xcore_xea_d3) v(xdut.xcore_xea_pb) v(xdut.xcore_xea_q) v(xdut.xcore_xea_p)
 .save v(xdut.xcore_xref_n1) v(xdut.xcore_xref_x0) v(xdut.xcore_xref_x1) v(xdut.xcore_xref_v1) v(xdut.xcore_xref_v3) v(xdut.xcore_xref_s1) v(xdut.xcore_xref_s2) v(xdut.xcore_xref_db) v(xdut.xcore_xref_dd)
 .save v(xdut.xcore_xstartup_en) v(xdut.xcore_xstartup_nbs) v(xdut.xcore_xstartup_ed) v(xdut.xcore_xstartup_ev) v(xdut.xcore_xstartup_kx) v(xdut.xcore_xstartup_nb1) v(xdut.xcore_xstartup_nb2) v(xdut.xcore_xstartup_nb3) v(xdut.xcore_xstartup_nb4) v(xdut.xcore_xstartup_nb5)
-.save v(xdut.xcore_xstartup_ks) v(xdut.xcore_xstartup_run) v(xdut.xcore_xstartup_eh)
+.save v(xdut.xcore_xstartup_ks) v(xdut.xcore_xstartup_run) v(xdut.xcore_xstartup_eh) v(xdut.xcore_xstartup_eu)
 .save v(xdut.xpass_gd)
 .save v(xdut.xdivider_n1)
 .save v(xdut.xlimiter_n1) v(xdut.xlimiter_n2) v(xdut.xlimiter_n3) v(xdut.xlimiter_g)
@@ -47,7 +47,7 @@ set opnodes = ( vin vout xdut.gate xdut.casc xdut.fb
 + xdut.xcore_xea_y xdut.xcore_xea_d3 xdut.xcore_xea_pb xdut.xcore_xea_q xdut.xcore_xea_p
 + xdut.xcore_xref_n1 xdut.xcore_xref_x0 xdut.xcore_xref_x1 xdut.xcore_xref_v1 xdut.xcore_xref_v3 xdut.xcore_xref_s1 xdut.xcore_xref_s2 xdut.xcore_xref_db xdut.xcore_xref_dd
 + xdut.xcore_xstartup_en xdut.xcore_xstartup_nbs xdut.xcore_xstartup_ed xdut.xcore_xstartup_ev xdut.xcore_xstartup_kx xdut.xcore_xstartup_nb1 xdut.xcore_xstartup_nb2 xdut.xcore_xstartup_nb3 xdut.xcore_xstartup_nb4 xdut.xcore_xstartup_nb5
-+ xdut.xcore_xstartup_ks xdut.xcore_xstartup_run xdut.xcore_xstartup_eh
++ xdut.xcore_xstartup_ks xdut.xcore_xstartup_run xdut.xcore_xstartup_eh xdut.xcore_xstartup_eu
 + xdut.xpass_gd
 + xdut.xdivider_n1
 + xdut.xlimiter_n1 xdut.xlimiter_n2 xdut.xlimiter_n3 xdut.xlimiter_g )
@@ -57,7 +57,7 @@ set opparams = ( ns_vin ns_vout ns_gate ns_casc ns_fb
 + ns_ea_y ns_ea_d3 ns_ea_pb ns_ea_q ns_ea_p
 + ns_ref_n1 ns_ref_x0 ns_ref_x1 ns_ref_v1 ns_ref_v3 ns_ref_s1 ns_ref_s2 ns_ref_db ns_ref_dd
 + ns_su_en ns_su_nbs ns_su_ed ns_su_ev ns_su_kx ns_su_nb1 ns_su_nb2 ns_su_nb3 ns_su_nb4 ns_su_nb5
-+ ns_su_ks ns_su_run ns_su_eh
++ ns_su_ks ns_su_run ns_su_eh ns_su_eu
 + ns_pass_gd
 + ns_div_n1
 + ns_lim_n1 ns_lim_n2 ns_lim_n3 ns_lim_g )

@@ -73,7 +73,7 @@ model               model against transistors on vout, input sweep       at most
 startup_final       vout after start-up at 2.0 V                         1.056 to 1.344 V        1.1330 V          fast, 8 uA
 startup_corner      vout after start-up at the corner's supply           1.056 to 1.344 V        1.1332 V          fast, 8 uA
 startup_mismatch    vout after start-up, 12 samples, 1.5 V, 8 uA         1.056 to 1.344 V        open              slow, sample 3 fails
-startup_slow        vout after a 10 ms ramp to 1.5 V via 1 kohm, 8 uA    1.056 to 1.344 V        open              fast, falls to 0.039 V
+startup_slow        vout after a 10 ms ramp to 1.5 V via 1 kohm, 8 uA    1.056 to 1.344 V        1.1327 V          fast, 8 uA
 startup_peak        rail's peak over 0.1 us, 10 us and 1 ms ramps        at most 1.344 V         1.3138 V          slow, 8 uA, 3.0 V
 psrr_source         PSRR change from a 10 ohm to a 10 kohm source        at most 1 dB            0.002 dB          fast
 divider_ratio       fb/vout error at 10 us, 1 ms and 100 ms              at most 0.5%            0.27%             slow
@@ -186,7 +186,6 @@ Records
 Open items
 ----------
 
-* After a 10 ms input ramp to 1.5 V through 1 kohm into 1 nF with 8 uA drawn, the rail at the fast corner rises to about 0.3 V and falls back towards zero (0.039 V 40 ms after the ramp), because the start-up's enable is emptied before the reference runs (startup_slow row, in ``signoff/pending``; cause and attempts in ``doc/failures.rst``). tt and slow end at 1.197 and 1.258 V.
 * At slow, 1.5 V and 8 uA, one of the 12 seeded mismatch samples of the startup_mismatch row (sample 3) does not start on the top cell's extraction: the rail stays near 0.24 V with the reference off. The row stands in ``signoff/pending``, and the cause is in ``doc/failures.rst``.
 * The clamp row's peak at slow is 3.290 V, 10 mV inside its limit, and the life bench's lowest vout at fast is 1.0646 V, 9 mV inside the window.
 * ``doc/records.rst`` was not made again: its model records and its 300-sample mismatch run come from the netlists before the divider, the pass leaf and the limiter were drawn (core extracted, the mismatch run on the schematic of that time).

@@ -34,15 +34,15 @@ Each subtracted device (xmb, xmd) carries only the 5 nA that its sink (20 nA) le
 Start-up
 --------
 
-An enable node is lifted with vin by a 1 pF capacitor, so it follows any input ramp, and held by an off PMOS. While it is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a mirror (xms1). The amplifier is biased from a replica of the pass current (see Adaptive bias) even before the reference runs, and xms1 is sized so that its pull-up cannot then hold the gate against the start-up.
+An enable node en is lifted with vin by a 1 pF capacitor and held by an off PMOS. On a slow input ramp the capacitor carries little (about 150 pA on a 10 ms ramp to 1.5 V), so en is also fed by a DC lift from vin through xmu1, a 0.15u/25u PMOS with its gate on vout, and then either xmus, a 1u/1u NMOS on the kick's switch node ks (below), or xmu2, a second 0.15u/25u PMOS with its gate on the pass gate. xmus lifts en at power-up while ks is high, whatever the gate does and however slowly the input rises. xmu2 and the gate pull-down then hold each other on, so en stays high until the release path outruns the lift, even where ks falls before the release. With the gate at ground, xmu1 and xmu2 source 33 to 56 nA at 1.5 V and up to 334 nA at 3.0 V; once the reference runs (ks at ground) and the amplifier holds the gate near vin, the lift falls to picoamps at 1.5 V and at most 1.44 nA with the gate 0.6 V under a 3.0 V input (a DC deck of the pair alone at tt, ss and ff, 0 and 70 C, outside the project). While en is high, a bias chain from vin (five 0.15u/10u PMOS) pulls the pass gate down through a mirror (xms1). The amplifier is biased from a replica of the pass current (see Adaptive bias) even before the reference runs, and xms1 is sized so that its pull-up cannot then hold the gate against the start-up.
 
 The reference is kicked by pulling its mirror's gate line low through a switch on a node of its own, ks, which is lifted with vin by 54 fF like en and pulled down by a 1u/10u NMOS on vref. The kick therefore ends when vref nears its working level, not at the release, and a kicked reference cannot hold vref above its level while the rail rises. The kick's limit is a 1u/10u NMOS with its gate on vout, so its current follows the rail and not the input. The reference needs the kick until vref turns on its own triode degeneration, which is why a switch pulled down by isense, at the first nanoamps of the reference, did not serve (see the failure notes).
 
-The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. The path's sink is 400 times isense, so en empties within microseconds once the condition holds. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
+The enable falls only through a series path that needs both the reference's isense copy and vout above two gate-source drops (xmv and xmvd), so the start-up is released only once the rail can hold the reference in its working state. The path's sink is 400 times isense, so en empties within microseconds once the condition holds, against the lift's few hundred nanoamps at most. After release the chain and both mirrors carry no current. Every start-up device is sg13_hv and no lv device connects to it.
 
-Once released, en is held at ground while the reference runs. An inverter from vout on the chain's diode node nbs drives run high while the chain is off, and xmh1 on run in series with xmh2 on isense (800 times the isense diode) sinks the 2 uA that a 1.9 V edge in 1 us couples into en through its capacitor. The hold carries no current while en sits at ground, and it lets go when the reference stops (isense falls) or the rail collapses (run falls with vout), so the start-up re-arms after a sag deep enough to stop the reference and only then. The pause bench prints en's highest level after the return (``pause_en``). The gate pull-down draws 1 nA with en at 0.75 V at the fast corner and 70 C and needs more elsewhere (a DC sweep of the start-up alone at tt, ss and ff, 0 and 70 C, outside the project), so the row's limit is 0.5 V.
+Once released, en is held at ground while the reference runs. An inverter from vout on the chain's diode node nbs drives run high while the chain is off, and xmh1 on run in series with xmh2 on vref sinks the 2 uA that a 1.9 V edge in 1 us couples into en through its capacitor. The hold carries only the lift's remainder while en sits at ground, and it lets go when the reference stops (vref falls) or the rail collapses (run falls with vout), so the start-up re-arms after a sag deep enough to stop the reference and only then. The pause bench prints en's highest level after the return (``pause_en``). The gate pull-down draws 1 nA with en at 0.75 V at the fast corner and 70 C and needs more elsewhere (a DC sweep of the start-up alone at tt, ss and ff, 0 and 70 C, outside the project), so the row's limit is 0.5 V.
 
-The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``), and at 1.5 V and 8 uA after a 10 ms input ramp through 1 kohm into 1 nF, held 40 ms (``startup_slow``, open: at fast the rail falls back towards zero, see the failure notes); the ramp bench over 0.1 us, 10 us and 1 ms ramps to 2.0 and 3.0 V (``startup_peak``). 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) must start too.
+The start-up bench runs at each corner's own supply with no load and 8 uA (``startup_corner``), and at 1.5 V and 8 uA after a 10 ms input ramp through 1 kohm into 1 nF, held 40 ms (``startup_slow``); the ramp bench over 0.1 us, 10 us and 1 ms ramps to 2.0 and 3.0 V (``startup_peak``). 12 seeded mismatch samples at slow, 1.5 V and 8 uA (``startup_mismatch``) must start too.
 
 Loop
 ----

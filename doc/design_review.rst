@@ -170,5 +170,5 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - P4
      - blocks startup_slow
      - 10 ms ramp to 1.5 V, 8 uA, 70 C: en, on 1 pF alone, emptied before the reference ran, rail near zero
-     - none landed yet (see the failure notes)
-     - startup_slow row, open
+     - a DC lift into en through xmu1 on vout, then xmus on ks or xmu2 on the pass gate, off once the reference runs
+     - startup_slow row at tt, slow and fast

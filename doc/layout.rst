@@ -22,7 +22,7 @@ Leaf cells
 cell       size (um)            area (um2)     devices and ports matched by LVS
 =========  ===================  =============  =======================================
 ref        186.87 x 50.215      9,385          21 devices, 6 ports
-startup    79.15 x 29.86        2,364          23 devices, 7 ports
+startup    79.15 x 32.56        2,578          26 devices, 7 ports
 ea         164.34 x 35.5        5,836          37 devices, 8 ports
 divider    127.6 x 80.9         10,546         14 devices, 3 ports
 pass       517.87 x 90          46,608         39 devices, 5 ports
@@ -30,7 +30,7 @@ limiter    50.12 x 13.67        686            6 devices, 2 ports
 regulator  543.39 x 195.855     106,450        the six leaves, 3 ports
 =========  ===================  =============  =======================================
 
-The six leaves hold 75,425 um2 of the top cell's 106,450 um2; the rest is the channels and the room
+The six leaves hold 75,639 um2 of the top cell's 106,450 um2; the rest is the channels and the room
 left beside the reference and over the divider. Sizes are printed by ``make layout``, areas by
 signoff's LVS.
 
@@ -112,9 +112,9 @@ The bottom ring of substrate taps holds xmv and xmvd side by side (eight 10u/1u 
 xms2 (eight 5u/1u fingers) under the small row of xmsw, xms1, xmrn and xmk, and at the right end a
 column of the 1u/10u devices xmis, xmik and xmkl. The lower gate contacts of xms2 and the lower gate
 strip of xmis share one isense bar. A second ring over the left holds the hold pair, xmh1 and xmh2
-(two 5u/1u fingers each, xmh2's gates on vref through a metal4 strap from the vref track), beside xmbd. xmrp sits above it in an n-well ring on vout. The vin
+(two 5u/1u fingers each, xmh2's gates on vref through a metal4 strap from the vref track), then xmus, its gate on a metal4 strap from the ks track, and xmbd. xmrp sits above it in an n-well ring on vout. The vin
 n-well ring over the right holds the chain xmb1 to xmb5 under the leakers xmlk and xmlks, and the
-6 um kick capacitor xcks lies over that ring. The 25.8 um enable capacitor sits to the left.
+6 um kick capacitor xcks lies over that ring. A third n-well ring on vin, over the chain's and sharing its top line, holds the lift xmu1 over xmu2 (0.15u/25u each); xmu1's gate plate is led to the vout ring on metal2 and metal3, and xmu2's comes up a metal4 strap from the gate track. The 25.8 um enable capacitor sits to the left.
 isense, vref, gate and kick leave on short metal3 tracks at the right edge.
 
 .. image:: layout_startup.png

@@ -1,9 +1,10 @@
 # floorplan, bottom to top
 #   p ring (gnd): mv and mvd side by side, then ms2 under the small row msw ms1 mrn mk, and at the
 #     right end the column mis, mik, mkl
-#   p ring (gnd) over the left: the hold pair mh1 mh2, and mbd
+#   p ring (gnd) over the left: the hold pair mh1 mh2, mus, and mbd
 #   n ring (vout) over that: mrp, in a well of its own
 #   n ring (vin) over the right: the stack mb1 (top) to mb5 (bottom) under mlk and mlks, with xcks over it
+#   n ring (vin) over both, sharing the line between them: the lift mu1 (top) over mu2
 #   xcen to the left of the rings, its en plate led out at its right edge
 
 namespace eval startup {}
@@ -85,6 +86,7 @@ set n1l1 [lay::mos sg13_hv_nmos 1 1]
 set p1l10 [lay::mos sg13_hv_pmos 1 10]
 set leak [lay::mos sg13_hv_pmos 0.3 1]
 set chain [lay::mos sg13_hv_pmos 0.15 10]
+set lift [lay::mos sg13_hv_pmos 0.15 25]
 set cap [lay::cmim 25.8 25.8]
 set kickcap [lay::cmim 6 6]
 
@@ -102,6 +104,7 @@ lay::place xmik $n1l10 42.29 $ya
 lay::place xmkl $n1l10 42.29 $ysmall
 lay::place xmh1 $holdswitch 2.48 $yb
 lay::place xmh2 $holdswitch 15.86 $yb
+lay::place xmus $n1l1 20.5 $yb
 lay::place xmbd $n4l2 29.05 [expr {$yb + 0.5}]
 lay::place xmrp $p1l10 6.91 $yp
 for {set k 1} {$k <= 5} {incr k} {
@@ -112,6 +115,11 @@ set yleak [expr {$py(1) + $pitch}]
 lay::place xmlk $leak 37.05 $yleak
 lay::place xmlks $leak 46.13 $yleak
 lay::place xcks $kickcap 42.5 25.0
+set xu 30.8
+set yu2 27.96
+set yu1 [expr {$yu2 + $pitch}]
+lay::place xmu2 $lift $xu $yu2
+lay::place xmu1 $lift $xu $yu1
 
 # rings
 lay::ring p 0 0 48.58 12.64
@@ -120,6 +128,8 @@ lay::ring n 0 24.44 13.82 28.58
 lay::fill nwell 0 24.44 13.82 28.58
 lay::ring n 34.6 14.8 48.58 26.24
 lay::fill nwell 34.6 14.8 48.58 26.24
+lay::ring n 16.3 26.24 45.3 31.28
+lay::fill nwell 16.3 26.24 45.3 31.28
 
 # en
 lay::strap -1.35 4.32 23.8 4.32 12.84 17.1 23.8
@@ -132,7 +142,34 @@ foreach x [startup::drains xmh1 2] {startup::drop $x [expr {$yb + 0.005}] 17.1}
 # the leaker's stripe is led out sideways, to keep via1 clear of its gate contacts
 lay::wire metal1 37.72 $yleak 38.15 $yleak 0.16
 startup::drop 38.15 $yleak 23.8
-lay::track 23.8 -1.35 38.15
+# mu2's stripe is led out sideways, to keep via1 clear of its gate contacts
+lay::wire metal1 [startup::x xmu2.S] $yu2 [expr {$xu + 13.35}] $yu2 0.16
+lay::track 23.8 -1.35 [expr {$xu + 13.35}]
+startup::drop [expr {$xu + 13.35}] $yu2 23.8
+
+# eu, and the lift's gates: mu1 on vout, led left to the vout ring, and mu2 on the pass gate, up a
+# metal4 strap from the gate track
+lay::wire metal1 [expr {$xu - 12.84}] $yu2 [expr {$xu - 12.84}] $yu1 0.26
+foreach y [list $yu2 $yu1] {
+    lay::fill metal1 [expr {$xu - 12}] [expr {$y - 0.385}] [expr {$xu + 12}] [expr {$y + 0.385}]
+}
+lay::stack 19.5 $yu1 1 3
+lay::track $yu1 12.0 19.5
+lay::via 2 12.0 $yu1
+lay::wire metal2 12.0 28.58 12.0 $yu1
+lay::via 1 12.0 28.58
+lay::strap 35.0 8.5 $yu2 8.5
+lay::stack 35.0 $yu2 1 4
+# mus: drain up metal2 to a metal1 link between the lift's rows, onto eu; source to the en track;
+# gate up a metal4 strap from the ks track
+set ylink [expr {$yu2 + $pitch / 2}]
+lay::via 1 [startup::x xmus.D] $yb
+lay::wire metal2 [startup::x xmus.D] $yb [startup::x xmus.D] $ylink
+lay::via 1 [startup::x xmus.D] $ylink
+lay::wire metal1 [expr {$xu - 12.84}] $ylink [startup::x xmus.D] $ylink 0.16
+startup::drop [startup::x xmus.S] $yb 23.8
+lay::strap [startup::x xmus.G] 7.6 [expr {$yb + 0.72}] 7.6
+lay::stack [startup::x xmus.G] [expr {$yb + 0.72}] 1 4
 
 # ed
 foreach x [startup::sources xmv 8] {startup::drop $x 6.325 8.32}
@@ -190,7 +227,7 @@ lay::wire metal1 36.14 $ysmall 37.1 $ysmall 0.26
 # ks
 startup::drop [startup::x xmk.G] [expr {$ysmall - 0.72}] 7.6
 startup::drop 37.1 [expr {$ya + 0.005}] 7.6
-lay::track 7.6 [startup::x xmk.G] 47.5
+lay::track 7.6 [startup::x xmus.G] 47.5
 lay::wire metal1 45.03 $yleak 45.46 $yleak 0.16
 lay::stack 45.03 $yleak 1 3
 lay::track $yleak 45.03 47.5
@@ -250,6 +287,7 @@ lay::portlabel gnd metal3 3.35 0
 
 # vin
 lay::wire metal1 [expr {$xs + 5.3}] $py(1) 48.58 $py(1) 0.16
+lay::wire metal1 [startup::x xmu1.S] $yu1 45.3 $yu1 0.16
 lay::wire metal1 34.6 $yleak 36.43 $yleak 0.16
 lay::fill metal1 36.23 $yleak 36.65 [expr {$yleak + 0.45}]
 lay::wire metal1 46.75 $yleak 48.58 $yleak 0.16

@@ -4,6 +4,12 @@
 * 1 pF, because with 0.5 pF en rose too little on a ramp to 1.5 V to start the rail at fast
 xcen en vin cap_cmim w=25.8u l=25.8u
 xmlk en vin vin vin sg13_hv_pmos w=0.3u l=1u
+* a DC lift from vin while the rail is low, through xmus while ks is high (before the reference runs)
+* and through xmu2 while the pass gate is pulled down, so en rises and stays up on an input ramp of any
+* length until the release; both are off once the reference runs and the amplifier holds the gate
+xmu1 eu vout vin vin sg13_hv_pmos w=0.15u l=25u
+xmu2 en gate eu vin sg13_hv_pmos w=0.15u l=25u
+xmus eu ks en gnd sg13_hv_nmos w=1u l=1u
 
 * bias from vin while en is high
 xmb1 nb1 gnd vin vin sg13_hv_pmos w=0.15u l=10u

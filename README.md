@@ -31,7 +31,7 @@ The table holds the whole regulator on the top cell's extraction (the six drawn 
 | settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.25 to 0.27 | 0.28 to 0.32 | 0.23 to 0.25 | settle, met |
 | output at the end of the start-up, 2.0 V and the corner's own supply, 0 and 8 uA (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | startup_final, startup_corner, met |
 | output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 11 samples 1.18 to 1.24, sample 3 does not start | | startup_mismatch, open |
-| output 40 ms after a 10 ms ramp to 1.5 V through 1 kohm, 8 uA (V) | 1.197 | 1.258 | falls back to 0.039, not settled | startup_slow, open |
+| output 40 ms after a 10 ms ramp to 1.5 V through 1 kohm, 8 uA (V) | 1.197 | 1.258 | 1.133 | startup_slow, met |
 | rail's peak over the ramp set (V) | 1.198 to 1.211 | 1.262 to 1.314 | 1.133 to 1.137 | startup_peak, met |
 | rail after a 30 us gap to 1.1 V (V) | 1.197 to 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | pause_final, met |
 | rail's peak after the gap, back to 1.5 or 3.0 V (V) | 1.198 to 1.203 | 1.259 to 1.263 | 1.134 to 1.150 | pause_peak, met |
