@@ -86,7 +86,7 @@ life, droop on 0.8 to 8 uA (mV)            70.0          68.5          74.5
 life, overshoot on 8 to 0.8 uA (mV)        35.8          32.6          42.5
 =========================================  ============  ============  ============
 
-The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor and Cout set a trade there: 0.15 pF left the plateau over 0 dB once the core was first drawn (31 to 42 degrees), 0.6 pF took the life bench's lowest vout at fast under the window, and with the tracker and brake drawn into the amplifier it took a fifth unit of Cout to bring the plateau back under 0 dB (see the failure notes).
+The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. Those margins came from a bench that opened only the pass fingers' gates and left the replica's loop through the gate closed. The bench now moves every gate on the pass gate to its probe (the fingers, the replica and the start-up's xmu2), and on the top cell's extraction the margin at 8 uA is then 23.3 to 27.7 degrees over tt, slow and fast, against the 45 required (pm row, open; see the failure notes). The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor and Cout set a trade there: 0.15 pF left the plateau over 0 dB once the core was first drawn (31 to 42 degrees), 0.6 pF took the life bench's lowest vout at fast under the window, and with the tracker and brake drawn into the amplifier it took a fifth unit of Cout to bring the plateau back under 0 dB (see the failure notes).
 
 Input below the rail
 --------------------

@@ -115,8 +115,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L9
      - may block pm
      - the same review: the loop broken at fb shows a peak near 1.3 MHz at 8 uA, read as a pole pair with a damping near 0.27 (estimate)
-     - none needed: the loop bench's deck, broken at the pass gate where every loop passes and run outside the project with the resistor and capacitor corners opposite to the MOS corners, gives 55 to 81 degrees at 0, 0.8 and 8 uA
-     - pm row at every corner; the opposite passive corners are a crossing
+     - not mended: the bench had left the replica's loop through the gate closed; cut with every gate on the net, 8 uA gives 23 to 28 degrees (see the failure notes)
+     - pm row at tt, slow and fast, open
    * - S3
      - blocks settle and startup_final
      - release by isense alone let go near 0.5 V at tt and the reference fell back, so the rail sat near 0.4 V for up to 100 ms at 8 uA

@@ -2,8 +2,11 @@
 """Opens the loop of the regulator's netlist at the pass gate and runs benches/loop.spice on it.
 
 Run by signoff as the loop bench, in $SIGNOFF_DIR. The drawn regulator comes out of the extraction as
-one flat subcircuit, so the break is made in the netlist: the gate terminals of the pass device (or the
-pass cell's gate port, on the schematic) move to a new net gatep, and the probes join gatep to gate.
+one flat subcircuit, so the break is made in the netlist: the gate terminal of every device whose gate is
+the pass gate (the pass fingers, the amplifier's pass replica, the start-up's lift) moves to a new net
+gatep, and the probes join gatep to gate, so that every loop through the pass gate is cut at once. The
+devices that drive the net (by their drains) and its capacitors stay on gate. On the schematic the
+replica sits inside the core's amplifier, where the net has another name, so the schematic is refused.
 """
 import os
 import re
@@ -38,7 +41,7 @@ def nodes_and_model(line):
 
 
 def open_loop(text):
-    """The netlist with the regulator's pass gate split from gate onto gatep, and the total width moved."""
+    """The netlist with every gate on the regulator's pass gate moved from gate to gatep."""
     lines = logical_lines(text)
     starts = [i for i, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+regulator\s", line)]
     if len(starts) != 1:
@@ -54,29 +57,29 @@ def open_loop(text):
         if not line[:1].lower() == "x":
             continue
         nodes, model = nodes_and_model(line)
+        if model == "pass" and len(nodes) == 5 and nodes[1].lower() == "gate":
+            cells += 1
+            continue
+        if not re.fullmatch(r"sg13_(hv|lv)_[np]mos", model) or len(nodes) != 4 or nodes[1].lower() != "gate":
+            continue
         # the extraction may give a finger's drain and source either way round
-        if model == "sg13_hv_pmos" and [n.lower() for n in nodes] in (["vout", "gate", "vin", "vin"],
-                                                                      ["vin", "gate", "vout", "vin"]):
+        if model == "sg13_hv_pmos" and sorted(n.lower() for n in (nodes[0], nodes[2])) == ["vin", "vout"]:
             fingers += 1
             match = re.search(r"(?i)\bw=([0-9.eE+-]+)(u?)", line)
             if not match:
                 raise ModelError(f"pass finger with no width: {line}")
             width += float(match[1]) * (1e-6 if match[2] else 1.0)
-        elif model == "pass" and len(nodes) == 5 and nodes[1].lower() == "gate":
-            cells += 1
-        else:
-            continue
         words = line.split()
-        # the second word after the name is the gate in both cases
+        # the second word after the name is the gate
         words[2] = "gatep"
         lines[i] = " ".join(words)
 
-    if fingers and cells or not (fingers or cells):
-        raise ModelError(f"found {fingers} pass fingers and {cells} pass cells in the regulator, "
-                         "expected one or the other")
-    if cells > 1:
-        raise ModelError(f"found {cells} pass cells in the regulator")
-    if fingers and abs(width - 80e-6) > 0.01e-6:
+    if cells:
+        raise ModelError("the pass gate is a port of the pass cell here, and the amplifier's replica on it "
+                         "is inside the core; the loop is opened only on the flat extraction")
+    if not fingers:
+        raise ModelError("found no pass fingers in the regulator")
+    if abs(width - 80e-6) > 0.01e-6:
         raise ModelError(f"the pass fingers add up to {width * 1e6:.3f} um, not 80 um")
     lines[end:end] = PROBES
     return "\n".join(lines) + "\n"

@@ -16,22 +16,23 @@ xpass vin gate vout casc gnd pass
 """
 
 
-def test_flat_fingers_move_to_gatep():
+def test_flat_gates_move_to_gatep():
     # one finger has its drain and source the other way round
     text = loop.open_loop((CASES / "loop_flat/cells.spice").read_text())
     lines = text.splitlines()
-    assert sum(line.split()[2] == "gatep" for line in lines if line.startswith("X")) == 2
-    # the tracker's device has gate on its drain and keeps it
+    moved = [line.split()[0] for line in lines if line.startswith("X") and line.split()[2] == "gatep"]
+    # the two fingers, the replica and the lift
+    assert moved == ["X0", "X1", "X3", "X4"]
+    # the tracker's device and the pull-down have gate on their drains and keep it
     assert any(line.startswith("X2 gate xcore_xea_p") for line in lines)
+    assert any(line.startswith("X5 gate xcore_xstartup_nbs") for line in lines)
     assert "C0 gate gnd 20f" in lines
     assert lines.index(loop.PROBES[0]) < lines.index(".ends")
 
 
-def test_schematic_pass_cell_moves_to_gatep():
-    text = loop.open_loop(SCHEMATIC)
-    assert "xpass vin gatep vout casc gnd pass" in text
-    assert "xcore vin vout gate casc fb gnd core" in text
-    assert loop.PROBES[1] in text
+def test_schematic_fails():
+    with pytest.raises(ModelError, match="only on the flat extraction"):
+        loop.open_loop(SCHEMATIC)
 
 
 def test_wrong_width_fails():
@@ -41,8 +42,10 @@ def test_wrong_width_fails():
 
 
 def test_no_pass_device_fails():
-    with pytest.raises(ModelError, match="0 pass fingers and 0 pass cells"):
-        loop.open_loop(SCHEMATIC.replace("xpass vin gate", "xpass vin gd"))
+    text = (CASES / "loop_flat/cells.spice").read_text().replace("vout gate vin", "vout gd vin")
+    text = text.replace("vin gate vout", "vin gd vout")
+    with pytest.raises(ModelError, match="no pass fingers"):
+        loop.open_loop(text)
 
 
 def test_no_regulator_fails():

@@ -23,23 +23,23 @@ The table holds the whole regulator on the top cell's extraction (the six drawn 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
 | output, 1.5 to 3.0 V, 0 and 8 uA, 0 and 70 C (V) | 1.192 to 1.202 | 1.258 to 1.267 | 1.122 to 1.134 | vout_low, vout_high, met |
-| output through the life bench (V) | 1.134 to 1.236 | 1.196 to 1.293 | 1.065 to 1.178 | function_tt_low, function_tt_high, function_low, function_high, met |
-| PSRR from 10 to 100 Hz, 8 uA (dB) | 68.8 | 66.3 | 68.1 | psrr_band, met |
-| least PSRR up to 10 MHz, 8 uA (dB) | 16.7 | 16.5 | 17.6 | psrr_wide, met |
+| output through the life bench (V) | 1.133 to 1.236 | 1.195 to 1.293 | 1.064 to 1.178 | function_tt_low, function_tt_high, function_low, function_high, met |
+| PSRR from 10 to 100 Hz, 8 uA (dB) | 68.8 | 66.3 | 68.0 | psrr_band, met |
+| least PSRR up to 10 MHz, 8 uA (dB) | 16.8 | 16.5 | 17.8 | psrr_wide, met |
 | PSRR change from a 10 ohm to a 10 kohm source (dB) | 0.0004 | 0.001 | 0.002 | psrr_source, met |
-| least phase margin, 0 and 8 uA (deg) | 51.6 | 51.6 | 58.2 | pm, met |
-| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.25 to 0.27 | 0.28 to 0.32 | 0.23 to 0.25 | settle, met |
+| least phase margin, 0 and 8 uA (deg) | 24.6 | 23.3 | 27.7 | pm, open |
+| settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.25 to 0.27 | 0.28 to 0.32 | 0.23 to 0.26 | settle, met |
 | output at the end of the start-up, 2.0 V and the corner's own supply, 0 and 8 uA (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | startup_final, startup_corner, met |
-| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 11 samples 1.18 to 1.24, sample 3 does not start | | startup_mismatch, open |
+| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 11 samples 1.235 to 1.286, sample 3 does not start | | startup_mismatch, open |
 | output 40 ms after a 10 ms ramp to 1.5 V through 1 kohm, 8 uA (V) | 1.197 | 1.258 | 1.133 | startup_slow, met |
-| rail's peak over the ramp set (V) | 1.198 to 1.211 | 1.262 to 1.314 | 1.133 to 1.137 | startup_peak, met |
+| rail's peak over the ramp set (V) | 1.198 to 1.211 | 1.262 to 1.318 | 1.133 to 1.137 | startup_peak, met |
 | rail after a 30 us gap to 1.1 V (V) | 1.197 to 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | pause_final, met |
-| rail's peak after the gap, back to 1.5 or 3.0 V (V) | 1.198 to 1.203 | 1.259 to 1.263 | 1.134 to 1.150 | pause_peak, met |
+| rail's peak after the gap, back to 1.5 or 3.0 V (V) | 1.198 to 1.203 | 1.259 to 1.263 | 1.134 to 1.152 | pause_peak, met |
 | time back in the window after the gap (us) | 0.2 to 0.6 | 0.2 to 16.9 | 0.3 to 0.9 | pause_back, met |
 | start-up enable after the return (V) | 0.013 | 0.018 | 0.011 | pause_en, met |
 | rail's peak after four 3 us gaps to 0 V through 3 kohm (V) | 1.198 | 1.259 | 1.135 | gaps_peak, met |
-| time back in the window after the gaps (us) | 7 to 21 | 64 to 220 | 0.7 to 14 | gaps_back, met |
-| rail's peak after 200 us sags to 1.2 and 0.8 V through 3 kohm (V) | 1.200 to 1.205 | 1.259 to 1.262 | 1.181 to 1.189 | sag_peak, met |
+| time back in the window after the gaps (us) | 7 to 21 | 65 to 222 | 0.7 to 14 | gaps_back, met |
+| rail's peak after 200 us sags to 1.2 and 0.8 V through 3 kohm (V) | 1.200 to 1.205 | 1.259 to 1.262 | 1.182 to 1.191 | sag_peak, met |
 | time back in the window after the sags (us) | 2 to 23 | 45 to 486 | 0 to 12 | sag_back, met |
 | rail 3 ms after the gaps and after the sags (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | gaps_final, sag_final, met |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
@@ -48,10 +48,10 @@ The table holds the whole regulator on the top cell's extraction (the six drawn 
 | quiescent current, no load, 2.0 V (nA) | 250 | | | iq, met |
 | quiescent current at 70 C (nA) | | | 361 | iq_hot (stretch), met |
 | output drift, 0 to 70 C (ppm/C) | 106 | | | tc (stretch), met |
-| output sigma, 30 mismatch samples, 8 uA (mV) | 23.4 | | | sigma, met |
+| output sigma, 30 mismatch samples, 8 uA (mV) | 22.3 | | | sigma, met |
 | reference current from the rail (nA) | 110.5 | 86.3 | | ref_current, min_load, met |
-| Verilog-A model against the transistors on vout over the input sweep (mV) | 0.47 | 0.56 | 0.38 | model, met |
-| model's PSRR against the psrr bench at 100 Hz, 100 kHz and the least value (dB) | 1.88 | 1.97 | 2.11 | model_psrr, met |
+| Verilog-A model against the transistors on vout over the input sweep (mV) | 0.48 | 0.57 | 0.38 | model, met |
+| model's PSRR against the psrr bench at 100 Hz, 100 kHz and the least value (dB) | 2.03 | 2.13 | 2.28 | model_psrr, met |
 | model's least PSRR at 8 uA (dB) | 15.5 | 15.0 | 16.4 | model_psrr_wide, met |
 
 The leaves' own configuration, `signoff/core.toml`, checks the six drawn leaves (DRC, LVS, extraction) and holds each to a row of its own on its extraction: vref 0.7992, 0.8397 and 0.7556 V at tt, slow and fast, the amplifier's offset as a follower, the start-up's current after release, the divider's ratio error from power-up (0.018, 0.275 and 0.006%), the limiter's current at 2.2 V (0.21, 0.014 and 2.93 nA) and the pass leaf's gate resistance to vin at 300 kHz (2.72, 3.58 and 1.87 Mohm). The top cell's configuration, `signoff/top.toml`, checks the top cell (DRC, LVS against the whole schematic) and its start-up from zero at 8 uA. The IP takes 106,450 um2, of which the pass leaf with Cout is 46,608 um2.
