@@ -30,7 +30,7 @@ The table holds the whole regulator on the top cell's extraction (the six drawn 
 | least phase margin, 0 and 8 uA (deg) | 24.6 | 23.3 | 27.7 | pm, open |
 | settling after a 10 us ramp to 2.0 V, 0 and 8 uA (ms) | 0.25 to 0.27 | 0.28 to 0.32 | 0.23 to 0.26 | settle, met |
 | output at the end of the start-up, 2.0 V and the corner's own supply, 0 and 8 uA (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | startup_final, startup_corner, met |
-| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | 11 samples 1.235 to 1.286, sample 3 does not start | | startup_mismatch, open |
+| output after start-up, 12 mismatch samples, slow, 1.5 V, 8 uA (V) | | seeded sample 3 of 12 does not start; the other 11 end at 1.235 to 1.286 | all 12 start at 70 C, 1.5 V, 8 uA: 1.111 to 1.161 (outside the row) | startup_mismatch, open |
 | output 40 ms after a 10 ms ramp to 1.5 V through 1 kohm, 8 uA (V) | 1.197 | 1.258 | 1.133 | startup_slow, met |
 | rail's peak over the ramp set (V) | 1.198 to 1.211 | 1.262 to 1.318 | 1.133 to 1.137 | startup_peak, met |
 | rail after a 30 us gap to 1.1 V (V) | 1.197 to 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | pause_final, met |
@@ -43,7 +43,7 @@ The table holds the whole regulator on the top cell's extraction (the six drawn 
 | time back in the window after the sags (us) | 2 to 23 | 45 to 486 | 0 to 12 | sag_back, met |
 | rail 3 ms after the gaps and after the sags (V) | 1.198 | 1.258 to 1.259 | 1.133 to 1.134 | gaps_final, sag_final, met |
 | limiter current at 2.2 V (nA) | 0.21 | 0.014 | 2.93 | limiter_leak, met |
-| input against a 10 uA source (V) | 2.90 | 3.29 | 2.66 | clamp, met |
+| highest vin as 10 uA charges 1 nF from the corner's supply (V) | 2.90 | 3.29 | 2.66 | clamp, met |
 | vref from the reference bench (V) | 0.7992 | 0.8397 | 0.7556 | vref_range, met |
 | quiescent current, no load, 2.0 V (nA) | 250 | | | iq, met |
 | quiescent current at 70 C (nA) | | | 361 | iq_hot (stretch), met |
