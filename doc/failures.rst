@@ -214,4 +214,4 @@ Rows moved by the drawn leaves and the routes
    Against the last run before the top cell (``signoff run signoff/regulator.toml`` with the core extracted and the divider, pass leaf and limiter on their schematics with estimated wire loads), two rows moved by more than a quarter of their margin on the top cell's extraction. No run with every block on its schematic was made for this comparison, because the benches' node list now follows the flat extraction's names. The least phase margin fell from 59.8 to 51.6 degrees (tt, 8 uA; 51.6 at slow), where the loop gain at 8 uA comes back near 0 dB around 0.8 MHz: the drawn pass leaf and the routes give the gate 16.5 fF to vin and 6.5 fF to ground against the 20 fF to ground that was estimated, and casc 33 fF of Cc's bottom plate. It stays over 45 degrees, so the circuit is left as it is. The clamp row's peak at slow rose from 3.197 to 3.290 V, against 3.3 V, while the settled clamp level is 2.720 V: at slow and 0 C the stack's picoamp currents must now charge the estimated well junctions (26 fF on each of n1, n2 and n3) and the drawn sink's gate before the sink turns on, so vin runs past its clamp level under the 10 uA source. The estimates are kept as they are. Every other row moved by less than a quarter of its margin.
 
 Phase margin at 8 uA with every gate on the pass gate cut (open)
-   The loop bench moved only the pass fingers' gates onto its probe and left the amplifier's replica xmr (0.67u/1u), whose gate is the same net, on the amplifier's side, so a loop through the gate stayed closed and the bench read 51.6 degrees. With every device whose gate is the pass gate on the probe's side (the fingers, xmr and the start-up's xmu2), the top cell's extraction gives 23.3 degrees at slow, 24.6 at tt and 27.7 at fast at 8 uA (unity gain near 0.88 MHz) and 63.0 to 68.2 at no load. At 8 uA the loop gain has a plateau of 11 to 13 dB from 0.2 to 0.4 MHz, near gm*Cc*Rd/Cout for the inner loop from vout through Cc, the cascode, the damping resistor and the pass device, and two close poles near 1 MHz end it. Three changes were run on the loop and life decks of the top cell's extraction with ideal elements added, outside the project. 1: the damping resistor cut to 0.3 to 0.4 Mohm with 1 pF gave 55 to 64 degrees at 0 and 8 uA, but the life bench's lowest vout at fast fell to 1.044 V (droop 96 mV against 74.5), because the same inner loop sets the response to the 0.8 to 8 uA step (unity gain at 0.8 uA from 174 to 76 kHz); 20 pF more Cout left it at 1.048 V. 2: a damping conductance in proportion to the replica's current, so that only a high load lowers the resistor, gave 61 to 76 degrees and 1.033 V at 34 S/A, and 44.7 degrees at slow and 1.044 V at 15 S/A. 3: a resistor in series with Cc gave 46.8 to 62 degrees and 1.007 V at 600 kohm. Halving Cc gave 40 to 44 degrees at no load and 35 to 41 at 8 uA, and 100 or 200 pF more Cout took the no-load margin to 42 to 48 and 34 to 39 degrees. In this loop the step's droop follows gm*Cc*Rd and the margin at 8 uA follows gm*Cc*Rd/Cout, so both limits together need several times the Cout or a separate fast path for load steps. Two further runs of the same kind looked at such a path, with 1 pF more from the gate to vin (50.5 to 55.8 degrees at 0 and 8 uA, life at fast 1.031 V). An ideal pull-down on the gate of ten times 0.5 pF times the rail's fall rate, less 5 nA, brought the life bench at fast back to 1.094 V and kept the pause bench's peaks under 1.264 V, though the gaps bench's peak at fast and 0.8 uA rose to 1.313 V. The same pull-down sensed from vin rather than from ground fired on every input return (rail up to 2.97 V). Drawn as transistors (a 0.5 pF capacitor from vout into the source of a common-gate NMOS, a PMOS mirror from vin and a tenfold NMOS pull-down held off at rest by twice the mirror's current), it fired only half a microsecond into the step and left the life bench at fast at 1.035 V. The pm row stays open.
+   The loop bench moved only the pass fingers' gates onto its probe and left the amplifier's replica xmr (0.67u/1u), whose gate is the same net, on the amplifier's side, so a loop through the gate stayed closed and the bench read 51.6 degrees. With every device whose gate is the pass gate on the probe's side (the fingers, xmr and the start-up's xmu2), the top cell's extraction gives 23.3 degrees at slow, 24.6 at tt and 27.7 at fast at 8 uA (unity gain near 0.88 MHz) and 63.0 to 68.2 at no load. At 8 uA the loop gain has a plateau of 11 to 13 dB from 0.2 to 0.4 MHz, near gm*Cc*Rd/Cout for the inner loop from vout through Cc, the cascode, the damping resistor and the pass device, and two close poles near 1 MHz end it. Three changes were run on the loop and life decks of the top cell's extraction with ideal elements added, outside the project. 1: the damping resistor cut to 0.3 to 0.4 Mohm with 1 pF gave 55 to 64 degrees at 0 and 8 uA, but the life bench's lowest vout at fast fell to 1.044 V (droop 96 mV against 74.5), because the same inner loop sets the response to the 0.8 to 8 uA step (unity gain at 0.8 uA from 174 to 76 kHz); 20 pF more Cout left it at 1.048 V. 2: a damping conductance in proportion to the replica's current, so that only a high load lowers the resistor, gave 61 to 76 degrees and 1.033 V at 34 S/A, and 44.7 degrees at slow and 1.044 V at 15 S/A. 3: a resistor in series with Cc gave 46.8 to 62 degrees and 1.007 V at 600 kohm. Halving Cc gave 40 to 44 degrees at no load and 35 to 41 at 8 uA, and 100 or 200 pF more Cout took the no-load margin to 42 to 48 and 34 to 39 degrees. In this loop the step's droop follows gm*Cc*Rd and the margin at 8 uA follows gm*Cc*Rd/Cout, so both limits together need several times the Cout or a separate fast path for load steps. Two further runs of the same kind looked at such a path, with 1 pF more from the gate to vin (50.5 to 55.8 degrees at 0 and 8 uA, life at fast 1.031 V). An ideal pull-down on the gate of ten times 0.5 pF times the rail's fall rate, less 5 nA, brought the life bench at fast back to 1.094 V and kept the pause bench's peaks under 1.264 V, though the gaps bench's peak at fast and 0.8 uA rose to 1.313 V. The same pull-down sensed from vin rather than from ground fired on every input return (rail up to 2.97 V). Drawn as transistors (a 0.5 pF capacitor from vout into the source of a common-gate NMOS, a PMOS mirror from vin and a tenfold NMOS pull-down held off at rest by twice the mirror's current), it fired only half a microsecond into the step and left the life bench at fast at 1.035 V, and with 1 pF of sensing, a smaller output mirror or a lower threshold at most 1.046 V. The common-gate device carries 5 nA at rest, so its source must fall about 90 mV, with its gate following through its own capacitance, before it passes ten times that, and the sensed current lags the rail; a faster sense node needs tens of nanoamps standing. The pm row stays open.
