@@ -211,7 +211,7 @@ Start-up stalled by a slow input ramp
    On the top cell's extraction at ff, 70 C, with the input ramped to 1.5 V in 10 ms through 1 kohm into 1 nF and 8 uA drawn (startup bench, row startup_slow), the rail rises to about 0.3 V and falls back: 0.039 V at 50 ms and still falling at fast, 0.086 V at tt with 70 C (a run outside CI); tt and slow at their own temperatures end at 1.197 and 1.258 V. en is lifted only through its 1 pF, about 150 pA on that ramp, and the release path, 400 times isense, empties it while the reference has only begun to conduct on a rail near 0.25 V; the gate pull-down lets go, the loaded rail falls, the reference goes back to its zero state, and nothing lifts en at a steady input. The benches' other ramps (0.1 us to 1 ms) couple 1.5 nA or more into en. An ideal 1 nA source from vin into en, in a scratch copy of the run deck outside the project, brought the rail up at tt and fast, 70 C. Three drawn sources were tried, each with the release at 40 times isense (xms2 as eight 0.5u/1u fingers) and ks held up while en is high by 0.15u/50u from vin through a 1u/1u switch on en; the start-up leaf and the top cell were redrawn for them (DRC and LVS clean, 146.86 x 37.72 um). 1: 0.15u/1000u with its gates at ground as ten 100 um devices. On the schematic ngspice stopped with a time step too small at 2 of the startup bench's 15 points; a deck of the stack alone drove its inner nodes to -2.4 V with 50 um devices and -7.5 V with 100 um ones, which no physical circuit does, and not with 10 to 30 um ones. 2: the same as forty 25 um devices. Every startup bench point met on the schematic, but its current at 3.0 V (about 14.5 nA at tt, scaled from a deck of a 300 um device alone) would flow into the hold after release, against the 5 nA of release_current. 3: the same with its gates on the rail. On the schematic 200 ms ramps to 1.5 V started at slow, fast and tt with 70 C. On the extraction startup_slow ended at 1.133 to 1.258 V, all 12 startup_mismatch samples started (1.215 to 1.321 V), release_current was 3.92 nA at fast and core and top signed off, but ngspice stopped with a time step too small in the dc bench (tt, 0 C, no load, 4 of 12 runs) and in the model bench at two corners, and the ramp bench's operating point at slow fell into the zero state, because the node list has no entry for the source's 41 inner nodes. That design was not landed. 4: a lift from vin of two 0.15u/25u PMOS in series, the first on vout and the second on the pass gate, with xms2 left at 400 times isense, so that the lift and the gate pull-down hold each other on until the release outruns them. It met every startup bench point on the schematic and startup_slow on the extraction (1.133 to 1.258 V), but after a 200 ms ramp to 1.5 V at fast (a run outside CI) the rail stayed at 3 uV: until en rises the gate follows vin, 70 mV under it, so the lift is off, and the release path's leakage held en at 0.03 V against the capacitor's 7.5 pA. Fix: a 1u/1u NMOS on ks from the lift's middle node into en, so the lift also runs while the reference has not started, whatever the gate does; ks is already held up by its own leaker until vref pulls it down. On the extraction startup_slow now ends at 1.133 to 1.258 V, and runs outside CI of the same bench start at tt, 70 C after a 10 ms ramp (1.201 V) and after 200 ms ramps to 1.5 V at fast with 0 and 70 C, tt with 70 C and slow with 0 and 70 C, and to 3.0 V at fast (1.123 to 1.266 V).
 
 Rows moved by the drawn leaves and the routes
-   Against the last run before the top cell (``signoff run signoff/regulator.toml`` with the core extracted and the divider, pass leaf and limiter on their schematics with estimated wire loads), two rows moved by more than a quarter of their margin on the top cell's extraction. No run with every block on its schematic was made for this comparison, because the benches' node list now follows the flat extraction's names. The least phase margin fell from 59.8 to 51.6 degrees (tt, 8 uA; 51.6 at slow), where the loop gain at 8 uA comes back near 0 dB around 0.8 MHz: the drawn pass leaf and the routes give the gate 16.5 fF to vin and 6.5 fF to ground against the 20 fF to ground that was estimated, and casc 33 fF of Cc's bottom plate. It stays over 45 degrees, so the circuit is left as it is. The clamp row's peak at slow rose from 3.197 to 3.290 V, against 3.3 V, while the settled clamp level is 2.720 V: at slow and 0 C the stack's picoamp currents must now charge the estimated well junctions (26 fF on each of n1, n2 and n3) and the drawn sink's gate before the sink turns on, so vin runs past its clamp level under the 10 uA source. The estimates are kept as they are. Every other row moved by less than a quarter of its margin.
+   Against the last run before the top cell (``signoff run signoff/regulator.toml`` with the core extracted and the divider, pass leaf and limiter on their schematics with estimated wire loads), two rows moved by more than a quarter of their margin on the top cell's extraction. No run with every block on its schematic was made for this comparison, because the benches' node list now follows the flat extraction's names. The least phase margin fell from 59.8 to 51.6 degrees (tt, 8 uA; 51.6 at slow), where the loop gain at 8 uA comes back near 0 dB around 0.8 MHz: the drawn pass leaf and the routes give the gate 16.5 fF to vin and 6.5 fF to ground against the 20 fF to ground that was estimated, and casc 33 fF of Cc's bottom plate. It stayed over 45 degrees, so the circuit was left as it is; that bench's break left the replica's loop through the gate closed (see the phase margin entry below). The clamp row's peak at slow rose from 3.197 to 3.290 V, against 3.3 V, while the settled clamp level is 2.720 V: at slow and 0 C the stack's picoamp currents must now charge the estimated well junctions (26 fF on each of n1, n2 and n3) and the drawn sink's gate before the sink turns on, so vin runs past its clamp level under the 10 uA source. The estimates are kept as they are. Every other row moved by less than a quarter of its margin.
 
 Phase margin at 8 uA with every gate on the pass gate cut (open)
    The loop bench moved only the pass fingers' gates onto its probe and left the amplifier's replica xmr (0.67u/1u), whose gate is the same net, on the amplifier's side, so a loop through the gate stayed closed and the bench read 51.6 degrees. With every device whose gate is the pass gate on the probe's side (the fingers, xmr and the start-up's xmu2), the top cell's extraction gives 23.3 degrees at slow, 24.6 at tt and 27.7 at fast at 8 uA (unity gain near 0.88 MHz) and 63.0 to 68.2 at no load. At 8 uA the loop gain has a plateau of 11 to 13 dB from 0.2 to 0.4 MHz, near gm*Cc*Rd/Cout for the inner loop from vout through Cc, the cascode, the damping resistor and the pass device, and two close poles near 1 MHz end it. Three changes were run on the loop and life decks of the top cell's extraction with ideal elements added, outside the project. 1: the damping resistor cut to 0.3 to 0.4 Mohm with 1 pF gave 55 to 64 degrees at 0 and 8 uA, but the life bench's lowest vout at fast fell to 1.044 V (droop 96 mV against 74.5), because the same inner loop sets the response to the 0.8 to 8 uA step (unity gain at 0.8 uA from 174 to 76 kHz); 20 pF more Cout left it at 1.048 V. 2: a damping conductance in proportion to the replica's current, so that only a high load lowers the resistor, gave 61 to 76 degrees and 1.033 V at 34 S/A, and 44.7 degrees at slow and 1.044 V at 15 S/A. 3: a resistor in series with Cc gave 46.8 to 62 degrees and 1.007 V at 600 kohm. Halving Cc gave 40 to 44 degrees at no load and 35 to 41 at 8 uA, and 100 or 200 pF more Cout took the no-load margin to 42 to 48 and 34 to 39 degrees. In this loop the step's droop follows gm*Cc*Rd and the margin at 8 uA follows gm*Cc*Rd/Cout, so both limits together need several times the Cout or a separate fast path for load steps. Two further runs of the same kind looked at such a path, with 1 pF more from the gate to vin (50.5 to 55.8 degrees at 0 and 8 uA, life at fast 1.031 V). An ideal pull-down on the gate of ten times 0.5 pF times the rail's fall rate, less 5 nA, brought the life bench at fast back to 1.094 V and kept the pause bench's peaks under 1.264 V, though the gaps bench's peak at fast and 0.8 uA rose to 1.313 V. The same pull-down sensed from vin rather than from ground fired on every input return (rail up to 2.97 V). Drawn as transistors (a 0.5 pF capacitor from vout into the source of a common-gate NMOS, a PMOS mirror from vin and a tenfold NMOS pull-down held off at rest by twice the mirror's current), it fired only half a microsecond into the step and left the life bench at fast at 1.035 V, and with 1 pF of sensing, a smaller output mirror or a lower threshold at most 1.046 V. The common-gate device carries 5 nA at rest, so its source must fall about 90 mV, with its gate following through its own capacitance, before it passes ten times that, and the sensed current lags the rail; a faster sense node needs tens of nanoamps standing. The pm row stays open.
