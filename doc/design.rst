@@ -47,18 +47,18 @@ The start-up bench runs at each corner's own supply with no load and 8 uA (``sta
 Loop
 ----
 
-The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 50.4 pF of cap_cmim (five 82 um units, 33,620 um2) and the tag adds 20 pF. It was 40.3 pF until the dropout tracker and the brake were drawn into the amplifier, after which the loop gain at 8 uA came back over 0 dB near 0.9 MHz (see the failure notes).
+The pass device is an sg13_hv PMOS of 80u/1u (eight fingers), which carries 8 uA at about 0.72 V source-gate at the slow corner, so the gate stays above 0.7 V at 1.5 V input. Cout is 100.8 pF of cap_cmim (ten 82 um units, 67,240 um2) and the tag adds 20 pF. At 8 uA the loop's last unity crossing is that of the inner loop from vout through Cc, the cascode and the gate, near gm_pass Cc / (2 pi C_gate C_out), and the amplifier's own nodes add phase lag from a few hundred kilohertz up. Cc is therefore kept small, which holds that crossing near 0.7 MHz, and Cout is large, because the rail's droop on a load step follows the load current over Cout times the same crossing.
 
 The error amplifier is an NMOS pair (10u/5u) with a PMOS mirror from vin and NMOS cascodes over the pair. The tail carries the reference's ibias, 20 nA at typical. The cascodes' gate line hangs from the tail through a 1u/40u diode fed with a quarter of ibias, so the pair's drains stay 0.12 to 0.19 V above the tail over tt, slow and fast, at 0 and 8 uA, and follow vref less the pair's gate-source voltage. The earlier bias from two diodes to ground left the pair with 22 mV across it at fast and 70 C, and the rail 14 mV low.
 
-Cc (5.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 2.5 Mohm of rhigh in series with 2 pF to vin, and a direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple, and with Cout at 50.4 pF keeps 59 degrees or more of margin where the loop gain at 8 uA comes back near 0 dB around 0.7 MHz with the drawn core. The larger tail and buffer raised the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
+Cc (3.2 pF) runs from vout into the source of the output cascode, so the gate is driven by a vin-referenced mirror and never tied to vout. That node carries its own 30 nA at typical, three times the pair's branch. A PMOS diode sources the same current into the gate and, through a second PMOS copy and an NMOS mirror, sets the sink at casc, so source and sink come from one branch. In dropout the PMOS copies run out of headroom, and the sink then starves with them rather than pinning the gate at ground. Every device of the buffer is built of 1u fingers, because a 1u device against a 3u one left the buffer a third out of balance from the narrow-width shift of the threshold, and the rail 40 mV high. The gate is damped by 10 Mohm of rhigh in series with 2 pF to vin, which sets the margin at no load. The resistor lies in an n-well on vin, so its capacitance to its body (about 0.24 pF, spread along it) also holds the gate to vin. A direct 0.34 pF from gate to vin keeps the gate following vin above 1 MHz, where the wiring and junctions to ground would otherwise hold back about 30% of a ripple. The output cascodes are 1u long. The larger tail and buffer raised the regulator's quiescent current to 220 nA at typical, from 163 nA with a 10 nA tail and a 20 nA buffer.
 
 Adaptive bias
 -------------
 
 A replica of the pass device (0.67u/1u, gate on the pass gate, source on vin) adds its current into the amplifier's bias diode. Its drain sits lower than the pass device's, so it copies between 1/120 (tt) and 1/100 (slow) of the pass current. At 8 uA it adds about 70 nA to the 20 nA from the reference, so the tail, the buffer and the cascode bias all rise four to six times, and the ratios that set the offset are kept. At no load it adds under 1 nA, so the quiescent current is unchanged.
 
-The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage. A class-A pull-up of 25 nA can hold only about 60 mV across 2.5 Mohm, so the gate followed the 2 pF at the pull-up's pace and the rail overshot by 190 mV at tt with a 1 Mohm damping resistor. With the replica the pull-up is about four times larger exactly when the load was high.
+The gate's damping network is what needs it. When the load falls from 8 to 0.8 uA, the gate must rise about 0.12 V within a microsecond, while 2 pF behind the damping resistor still holds the old gate voltage, and the class-A pull-up of the buffer must carry the difference through the resistor. With the replica the pull-up is about four times larger exactly when the load was high.
 
 A copy of 1% of the pass current once stalled the start-up, because it biased the amplifier while vref was still near zero and the amplifier then pulled the gate up (see the failure notes). At 1/120 it still biases the amplifier before the reference runs, and the start-up's gate pull-down was widened to overcome it (see Start-up above). At slow and 1.5 V the loop bench's own start-up now comes within 2% of its end value after 0.57 ms at no load and 0.70 ms at 8 uA.
 
@@ -67,62 +67,62 @@ In dropout the replica would carry microamps. With the buffer's sink mirrored fr
 Figures
 -------
 
-From ``signoff sim signoff/regulator.toml loop psrr life --corner tt,slow,fast`` with the core extracted (ref, startup and ea from their layout, the other blocks schematic; the loop and psrr benches at 0 and 8 uA), and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u`` on the same netlists:
+From ``signoff run signoff/regulator.toml`` (the loop and psrr benches at 0 and 8 uA, the life bench) on the top cell's extraction, and at 0.8 uA from ``signoff sim signoff/regulator.toml loop psrr --corner tt,slow,fast --at iload=0.8u`` on the same netlist:
 
 =========================================  ============  ============  ============
 figure                                     tt            slow          fast
 =========================================  ============  ============  ============
-phase margin, no load (deg)                62.3          66.1          61.1
-phase margin, 0.8 uA (deg)                 76.5          73.0          79.7
-phase margin, 8 uA (deg)                   59.8          61.8          69.0
-last unity crossing at 8 uA (kHz)          772           732           725
-least PSRR at 8 uA (dB)                    17.0          16.7          17.8
-frequency of that minimum (MHz)            1.0           0.91          1.0
-least PSRR at 0.8 uA (dB)                  25.9          25.2          26.7
-PSRR from 10 to 100 Hz at 8 uA (dB)        69.7          66.2          68.8
-life, lowest vout (V)                      1.133         1.194         1.064
-life, highest vout (V)                     1.235         1.293         1.178
-life, droop on 0.8 to 8 uA (mV)            70.0          68.5          74.5
-life, overshoot on 8 to 0.8 uA (mV)        35.8          32.6          42.5
+phase margin, no load (deg)                62.1          67.8          58.3
+phase margin, 0.8 uA (deg)                 96.9          96.8          97.5
+phase margin, 8 uA (deg)                   50.8          50.1          52.6
+last unity crossing at 8 uA (kHz)          728           721           707
+least PSRR at 8 uA (dB)                    20.4          19.5          21.5
+frequency of that minimum (kHz)            174           174           174
+least PSRR at 0.8 uA (dB)                  26.6          26.0          27.7
+PSRR from 10 to 100 Hz at 8 uA (dB)        68.9          65.9          68.1
+life, lowest vout (V)                      1.133         1.196         1.063
+life, highest vout (V)                     1.230         1.288         1.169
+life, droop on 0.8 to 8 uA (mV)            70.0          67.6          74.4
+life, overshoot on 8 to 0.8 uA (mV)        30.5          28.2          34.3
 =========================================  ============  ============  ============
 
-The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us. At 8 uA the loop gain stays within a few dB of 0 dB from about 0.5 to 0.9 MHz, where the pass device, Cc and the damped gate meet, so it crosses 0 dB up to three times at slow and fast. The loop bench takes the worst margin over every crossing. Those margins came from a bench that opened only the pass fingers' gates and left the replica's loop through the gate closed. The bench now moves every gate on the pass gate to its probe (the fingers, the replica and the start-up's xmu2), and on the top cell's extraction the margin at 8 uA is then 23.3 to 27.7 degrees over tt, slow and fast, against the 45 required (pm row, open; see the failure notes). The least PSRR at 8 uA lies near 1 MHz, where it is set by how closely the gate follows vin. The gate-to-vin capacitor and Cout set a trade there: 0.15 pF left the plateau over 0 dB once the core was first drawn (31 to 42 degrees), 0.6 pF took the life bench's lowest vout at fast under the window, and with the tracker and brake drawn into the amplifier it took a fifth unit of Cout to bring the plateau back under 0 dB (see the failure notes).
+The loop bench opens the loop at the pass gate with every device whose gate is that net on its probe's side (the pass fingers, the replica and the start-up's xmu2), so that every loop through the gate is cut at once, and takes the worst margin over every unity crossing. At the crossings of the ranges (tt, slow and fast, each at 0 and 70 C and at 1.5 and 3.0 V, ``signoff sim signoff/regulator.toml loop --corner tt,slow,fast --at temp=0,70 --at vdd=1.5,3.0 --at iload=0,8u``, outside CI) the least margin is 49.2 degrees at 8 uA (fast, 0 C, 1.5 V) and 52.5 degrees at no load (fast, 0 C). The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us.
 
 Input below the rail
 --------------------
 
 When vin falls below vout the loop can no longer hold the rail, and what matters is the return: the gate must come back at its working source-gate voltage, because the pass device then carries whatever that voltage allows from the first nanosecond of the edge, and 8 pC above 1.20 V (0.14 V on Cout and the tag at the bcs corner) is all the margin there is. The gate is held by two additions to the amplifier.
 
-The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtk, a diode from d3 into casc, so that xto pulling d3 low cannot draw on casc and casc rises at most a diode below d3. In dropout the pair, the buffer's sink and Cc then draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits near the edge of saturation and the rail 50 to 150 mV under vin.
+The dropout tracker compares vout with a diode below vin. xtd, a 0.3u/0.5u PMOS diode from vin carrying 20 nA from the ibias line, sets y, and xtm, 2u/0.5u with its source on vout, conducts once vout comes within a few UT of vin. A 150 fF capacitor from y to vin lets y follow a fast input edge. xto takes the first 5 nA of xtm's current, so its exponential tail at the slow corner's 0.24 V of headroom never reaches the loop. The rest flows through xtk, a diode from d3 into casc, so that xto pulling d3 low cannot draw on casc and casc rises at most a diode below d3. In dropout the pair, the buffer's sink and Cc then draw from the rail instead of from the gate. The gate, no longer driven, follows vin on its own capacitors at the source-gate voltage it had, and the damping capacitor keeps its charge. The tracker's current scales with ibias, so its threshold holds at every load. In a gap at 1.1 V the pass device sits near the edge of saturation and the rail 60 to 140 mV under vin.
 
-The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 0.5 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake has no small-signal gain, though its devices' and wiring's capacitance on the gate counts near 1 MHz. On the schematic it takes the life bench's overshoot on a load release at fast from 55 to 42 mV and the rail's peak on a 0.1 us ramp to 3.0 V at slow from 1.35 to 1.30 V.
+The overshoot brake lifts the gate when vout rises faster than the loop can follow, the one direction in which the class-A buffer is weak. A 1 pF capacitor from vout lifts q above its 2.5 nA bias, and once xkm, its mirror, outruns a 5 nA source at p, the PMOS diode at p drives xkpu, five times its size, onto the gate. At rest p sits at vin and xkpu is off, so the brake has no small-signal gain, though its devices' and wiring's capacitance on the gate counts near 1 MHz. It also carries the start-up's end: as the reference starts, vref passes fb within a few microseconds and the amplifier pulls the gate down, and the brake stops the rail's rise. On the top cell's extraction, a 0.1 us ramp to 3.0 V at slow and 8 uA peaks at 1.314 V with the 1 pF capacitor and at 1.362 V with 0.5 pF (the ramp bench, with the capacitor changed in the extracted netlist outside the project).
 
 The tracker and the brake add 31 nA to the quiescent current at tt (251 nA, schematic), and the two together cost 1.3 to 1.9 dB of the least PSRR at 8 uA near 1 MHz (see the failure notes).
 
 Three benches return the input from below the rail after one start-up each. The pause bench drops the input through 10 ohm to 1.1 V for 30 us with 1 us edges and brings it back to 1.5 or 3.0 V. The gaps bench drives the source four times to 0 V for 3 us with 1 us edges, 25 us apart, through 3 kohm into 1 nF, with the source raised by the drop across 3 kohm at the corner's supply so that each gap starts from vdd at the pin. The sag bench takes the source through the same 3 kohm to 1.2 V and then to 0.8 V for 200 us each, with 10 us edges. ``scripts/reduce.py returns`` reads each bench's trace and events, stops with an error if the pin did not fall below vout in a gap of the gaps bench, and prints the pin's minimum, the rail's peak after the first return, the time from each judged return until the rail stays in its window, and the final rail.
 
-Figures with the core extracted (ref, startup and ea from their layout, the other blocks schematic), from ``signoff sim signoff/regulator.toml pause gaps sag --corner tt,slow,fast`` at 0.8 and 8 uA and, for the pause bench, returns to 1.5 and 3.0 V. The source-gate voltages are given against their level before the gap:
+Figures on the top cell's extraction, from ``signoff run signoff/regulator.toml`` (the pause, gaps and sag benches at tt, slow and fast, 0.8 and 8 uA and, for the pause bench, returns to 1.5 and 3.0 V). The source-gate voltages are given against their level before the gap:
 
 ==================================================  ================  ================  ================
 figure                                              tt                slow              fast
 ==================================================  ================  ================  ================
-pause, peak after the return (V)                    1.198 to 1.201    1.258 to 1.261    1.134 to 1.157
-pause, time back in the window (us)                 0.2 to 0.6        0.2 to 16.6       0.3 to 0.9
-pause, gate's source-gate rise in the gap (mV)      8 to 20           6 to 25           9 to 16
-pause, gate's source-gate fall in the gap (mV)      up to 211         up to 266         up to 117
-pause, gate's source-gate shift at the return (mV)  8 to 13           5 to 9            9 to 13
-pause, gd's source-gate shift at the return (mV)    2 to 12           -86 to 8          9 to 13
-pause, rail at the end of the gap at 1.1 V (V)      1.027 to 1.049    0.952 to 1.045    1.026 to 1.043
-pause, en's highest level after the return (V)      0.003 to 0.013    0.003 to 0.018    0.002 to 0.011
-gaps, peak after the first return (V)               1.198             1.258             1.134
-gaps, back in the window after the last (us)        8 to 22           67 to 249         0.5 to 11
-sag, peak after either return (V)                   1.199 to 1.202    1.258 to 1.260    1.172 to 1.186
-sag, back in the window (us)                        2 to 23           46 to 507         0 to 12
+pause, peak after the return (V)                    1.198 to 1.203    1.259 to 1.263    1.136 to 1.140
+pause, time back in the window (us)                 0.3 to 10.5       0.3 to 26.9       0.4 to 1.6
+pause, gate's highest source-gate shift (mV)        -65 to 30         -230 to 11        12 to 22
+pause, gate's lowest source-gate shift (mV)         down to -434      down to -432      down to -189
+pause, gate's source-gate shift at the return (mV)  -65 to 30         -407 to 9         9 to 13
+pause, gd's source-gate shift at the return (mV)    -230 to 6         -216 to 1         -18 to 9
+pause, rail at the end of the gap at 1.1 V (V)      0.964 to 1.032    0.981 to 1.030    1.025 to 1.038
+pause, en's highest level after the return (V)      0.003 to 0.014    0.003 to 0.016    0.002 to 0.010
+gaps, peak after the first return (V)               1.198             1.258 to 1.259    1.137 to 1.138
+gaps, back in the window after the last (us)        6 to 9            34 to 51          1.4 to 13
+sag, peak after either return (V)                   1.202 to 1.205    1.261 to 1.262    1.166 to 1.167
+sag, back in the window (us)                        5 to 29           23 to 1055        5 to 15
 ==================================================  ================  ================  ================
 
-The gate never rises more than 25 mV above its working level in the gap, and at the return it sits within 13 mV of it at every corner and load, so the pass device comes back with its own current. At 0.8 uA after a fall from 3.0 V the gate first lies up to 0.27 V below its level, because it lagged the 1.9 V edge on its ground capacitance and the tracker holds it there, and the rail sags under the pin until the loop has brought the gate back, within about 20 us (probes of the pause bench on the schematic, outside the project); at the end of the gap it is at 0.95 V at slow and 1.03 V at tt. The damping capacitor follows the gate through 2.5 Mohm and at slow, 0.8 uA is still 86 mV low at the return, which costs the 16.6 us back into the window. Both depart from the working level on the side that lowers the pass current, not the side that sets the peak.
+At 8 uA the gate never rises more than 22 mV above its working level in the gap, and at the return it sits within 13 mV of it at every corner, so the pass device comes back with its own current. At 0.8 uA the gate's source-gate voltage falls by up to 0.43 V in the gap, and at slow after a fall from 3.0 V it is still 0.41 V low at the return, with gd 0.22 V low behind the damping resistor. The rail, at 1.03 V at the end of that gap, then comes back into its window only as the loop brings the gate back, which is the 26.9 us of pause_back. Both depart from the working level on the side that lowers the pass current, not the side that sets the peak.
 
-In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail now sits 50 to 150 mV under the pin, below the window, where the landed design held it at the pin with the gate at ground.
+In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail sits 60 to 140 mV under the pin, below the window.
 
 Choice of the scheme
 --------------------
@@ -166,13 +166,19 @@ The local loop formed by the pass device, Cc and the cascode's source conductanc
      - 31.4 to 74.1
      - 11.7 to 14.1
      - 1.067 to 1.296
-   * - the same, 0.34 pF gate to vin, core extracted (chosen)
+   * - the same, 0.34 pF gate to vin, core extracted (chosen before)
      - 59.1 to 79.0
      - 16.4 to 17.2
      - 1.064 to 1.300
+   * - 10 Mohm in an n-well on vin and 2 pF, Cc 3.2 pF, 100.8 pF, 1u output cascodes, 1 pF brake capacitor, top cell extracted (chosen)
+     - 50.1 to 97.5
+     - 19.5 to 21.5
+     - 1.063 to 1.288
+
+The margins in every row but the last come from a loop bench that moved only the pass fingers' gates onto its probe and left the replica's loop through the gate closed. With every gate on the pass gate on the probe's side, the scheme chosen before gives 23.3 to 27.7 degrees at 8 uA on the top cell's extraction, and the last row is chosen on that bench (see the failure notes).
 
 Planted faults
 --------------
 
-Each circuit fault patches a block's schematic and its layout together, so that LVS still matches and the extraction carries the slip; signoff applies it to a copy of the project, rebuilds the layout (``make layout``) and reruns the row at tt, slow and fast. ``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, the divider's port label and the top cell's route, a slip that puts fb at a third of vout, and the divider_ratio row of ``signoff/core.toml`` reads an error of 50% at each corner. ``tests/faults/cc_on_gate.patch`` puts Cc's bottom plate on the pass gate in the pass leaf's schematic and layout, and the model_psrr_wide row reads the model's least PSRR at -0.02 to 0.11 dB (``doc/model.rst``). The layout's planted fault is described with the layout.
+Each circuit fault patches a block's schematic and its layout together, so that LVS still matches and the extraction carries the slip; signoff applies it to a copy of the project, rebuilds the layout (``make layout``) and reruns the row at tt, slow and fast. ``tests/faults/divider_tap.patch`` moves the divider's output to its lower node in the subcircuit's header, the divider's port label and the top cell's route, a slip that puts fb at a third of vout, and the divider_ratio row of ``signoff/core.toml`` reads an error of 50% at each corner. ``tests/faults/cc_on_gate.patch`` puts Cc's bottom plate on the pass gate in the pass leaf's schematic and layout, and the model_psrr_wide row reads the model's least PSRR at -0.03 to 0.16 dB (``doc/model.rst``). The layout's planted fault is described with the layout.
 

@@ -80,7 +80,7 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L2
      - blocks pm, psrr_wide and the function rows
      - the Cc node with the pair's branch current forms a high-Q pole pair with the pass device at 60 to 150 kHz
-     - the node carries three branch shares, the gate is damped by 2.5 Mohm and 2 pF, and the adaptive bias drives the damping network on a load release
+     - the node carries three branch shares, the gate is damped by 10 Mohm and 2 pF, and the adaptive bias drives the damping network on a load release
      - loop bench takes the worst margin over every unity crossing; pm, psrr_wide and function rows met at tt, slow and fast
    * - L3
      - blocks startup_peak
@@ -115,8 +115,8 @@ Findings on the plan and on the later changes to the reference and the start-up,
    * - L9
      - may block pm
      - the same review: the loop broken at fb shows a peak near 1.3 MHz at 8 uA, read as a pole pair with a damping near 0.27 (estimate)
-     - not mended: the bench had left the replica's loop through the gate closed; cut with every gate on the net, 8 uA gives 23 to 28 degrees (see the failure notes)
-     - pm row at tt, slow and fast, open
+     - the bench had left the replica's loop through the gate closed (23 to 28 degrees with every gate cut); Cc 3.2 pF, 10 Mohm damping on vin and 100.8 pF give 50 degrees or more (see the failure notes)
+     - pm row at tt, slow and fast over every gate on the net; the ranges' crossings run once outside CI
    * - S3
      - blocks settle and startup_final
      - release by isense alone let go near 0.5 V at tt and the reference fell back, so the rail sat near 0.4 V for up to 100 ms at 8 uA

@@ -23,14 +23,14 @@ cell       size (um)            area (um2)     devices and ports matched by LVS
 =========  ===================  =============  =======================================
 ref        186.87 x 50.215      9,385          21 devices, 6 ports
 startup    79.15 x 32.56        2,578          26 devices, 7 ports
-ea         164.34 x 35.5        5,836          37 devices, 8 ports
-divider    127.6 x 80.9         10,546         14 devices, 3 ports
-pass       517.87 x 90          46,608         39 devices, 5 ports
+ea         164.34 x 37.96       6,240          36 devices, 8 ports
+divider    127.6 x 82.65        10,546         14 devices, 3 ports
+pass       518.22 x 185.26      96,005         49 devices, 5 ports
 limiter    50.12 x 13.67        686            6 devices, 2 ports
-regulator  543.39 x 195.855     106,450        the six leaves, 3 ports
+regulator  543.39 x 291.115     158,230        the six leaves, 3 ports
 =========  ===================  =============  =======================================
 
-The six leaves hold 75,639 um2 of the top cell's 106,450 um2; the rest is the channels and the room
+The six leaves hold 125,440 um2 of the top cell's 158,230 um2; the rest is the channels and the room
 left beside the reference and over the divider. Sizes are printed by ``make layout``, areas by
 signoff's LVS.
 
@@ -80,7 +80,7 @@ to the right with the adaptive-bias replica, the brake mirror, a ring that holds
 with its diode and the tracker's diode xtd, and the tracker pair xtm and xtp. That pair has its bulk
 on vout, so it sits in an n-well of its own, 1.9 um from the vin well. The brake sink has a ring of
 its own between the ibias mirror and the brake mirror, with the drain of xkqd straight under that of
-xkq. xcf (18.3 um) lies over the brake mirror and xcy (10 um) over the pull-up ring.
+xkq. xcf (25.8 um) lies over the brake mirror and xcy (10 um) over the pull-up ring.
 
 .. image:: layout_ea.png
 
@@ -189,35 +189,37 @@ and about 10 fF of the figure from n1 to gnd.
 Pass device
 -----------
 
-Cout fills the left 416 um of the leaf as ten 82 x 41 um halves in two rows of five, abutted so that
+Cout fills the left 416 um of the leaf as twenty 82 x 41 um halves in four rows of five, abutted so that
 their metal5 plates form one gnd plate, and one TopMetal1 plate covers them all on vout. The kit allows
 at most 5,625 um2 of MIM in one device (MIM.g), so each 82 um unit of the schematic is drawn, and
 netlisted, as two halves. Cc sits 2 um to the right, its top plate joined to Cout's on TopMetal1. The
 pass device lies over Cc in a vin ring of well taps, with xcg beside it, and its drains come down on
 metal2 to a metal3 bus that a via stack carries up to Cc's top plate. xcd takes the right end, with the
-damping resistor's ring of substrate taps over it. Magic writes rhigh without nSD and EXTBlock, so
+damping resistor over it in an n-well with a ring of well taps on vin, as tall as Cout. The leaf holds
+no NMOS and no substrate tap, so in the top cell its substrate is tied by the rings of the leaves over it. Magic writes rhigh without nSD and EXTBlock, so
 ``scripts/rhigh_layers.py`` adds them to the GDS after Magic, as the kit's PCell draws them, before
 every check. It finds the bodies by their cell's name (``rhigh...``), because Magic writes rppd with
 the same layers.
 
 .. image:: layout_pass.png
 
-Over the pass device, gate runs on metal3 to xcg's top plate and the resistor's first segment, vin
-runs on metal4 from the ring to a strap down the right edge onto xcd's bottom plate, and gnd runs on
-metal3 from Cout's plate to the resistor's ring. Every port is a metal4 strap that ends at the top
+Along the top edge, gate runs on metal3 to xcg's top plate and the resistor's first segment, and vin
+runs on metal4 from the pass device's ring over the resistor's ring, which it takes through a via stack,
+to a strap down the right edge onto xcd's bottom plate. Every port is a metal4 strap that ends at the top
 edge: gnd over Cout's top left corner (also reachable from the left edge), then casc, vout and gate
 beside the pass device, and vin at the top right corner (also reachable from the right edge). The
-extraction gives the gate 6.5 fF to gnd and 16.5 fF to vin, and vout 119 fF of wiring (101 fF of it
-to gnd). casc carries 33 fF to gnd, nearly all of it from Cc's bottom plate over the substrate.
+leaf's extraction gives the gate 21.7 fF to the substrate and 16.7 fF to vin, and vout 191 fF of
+wiring (174 fF of it to gnd and the substrate). casc carries 38 fF, 30 fF of it to the substrate and
+gnd, nearly all from Cc's bottom plate.
 
 ==================  ============================================================================
 group               arrangement
 ==================  ============================================================================
 pass device         eight 10u/1u fingers, the five drain stripes outermost, gate contacts on one
                     metal1 bar at the top, sources jumping to the ring's top side on metal2
-Cout                ``xco1 .. xco5`` left to right, the halves ``_1`` in the lower row and ``_2``
-                    in the upper one, MIMs 1.2 um apart
-damping resistor    25 straight 0.5u/33.8u segments at 1.4 um pitch, joined on metal1 at the
+Cout                ``xco1 .. xco5`` left to right in the lower two rows and ``xco6 .. xco10`` in
+                    the upper two, the halves ``_1`` below ``_2``, MIMs 1.2 um apart
+damping resistor    25 straight 0.5u/135.2u segments at 1.4 um pitch, joined on metal1 at the
                     bottom and the top in turn, gate at the top of the leftmost and gd at the
                     bottom of the rightmost, just over xcd
 ==================  ============================================================================

@@ -30,7 +30,7 @@ The pass device follows the EKV interpolation with its source and bulk on vin:
 
     ipass = is_p [F((vsg - vt_p)/(n_p UT)) - F((vsg - vt_p - n_p vsd)/(n_p UT))] (1 + lambda_p vsd+),    F(x) = ln(1 + e^(x/2))^2
 
-where vsd+ is the forward drop (zero when vout is above vin). The gate has c_gv to vin beside the damping network r_d and c_d in series to vin, c_gd to vout, c_gg and the amplifier's c_og to ground, and the amplifier's c_ov to vin. Cc (c_c) runs from vout to casc, and c_out (Cout with the pass device's drain) from vout to ground. The reference and divider load the rail with i_rail at vrail0, the amplifier draws iq from vin, and the limiter sinks
+where vsd+ is the forward drop (zero when vout is above vin). The gate has c_gv to vin beside the damping network to vin, r_d in two halves with the resistor's capacitance to its body on vin (c_b) between them, in series with c_d, c_gd to vout, c_gg and the amplifier's c_og to ground, and the amplifier's c_ov to vin. Cc (c_c) runs from vout to casc, and c_out (Cout with the pass device's drain) from vout to ground. The reference and divider load the rail with i_rail at vrail0, the amplifier draws iq from vin, and the limiter sinks
 
     ilimit = is_l F((vin - v0_l)/(m_l UT)) + il_l exp(vin/vl_l)
 
@@ -47,7 +47,7 @@ vref_line, i_rail                        reference bench at 1.056, 1.2 and 1.344
 ratio                                    ``divider.spice``, operating point at the rail          fb/top with the pair's input device on fb
 is_p, vt_p, n_p, lambda_p                ``pass.spice``, drain current against vsg; gm, gds      EKV through both loads' currents, gm and gds
 vsg_low, vsg_high, i_high, gm_p_high     ``pass.spice`` sweep                                   vsg at the rail's own load and at 8 uA more
-c_gv, r_d, c_d                           ``pass.spice``, gate driven, current into vin          capacitor beside a series R-C, 100 Hz to 2 MHz
+c_gv, r_d, c_b, c_d                      ``pass.spice``, gate driven, current into vin          capacitor beside the damping line, 100 Hz to 2 MHz
 c_gd, c_gg, c_c, c_out                   ``pass.spice``, gate and vout driven                   capacitive parts at 1 MHz
 vos*_low, vos*_high, gm_*, imax_*, iq_*  ``ea.spice``, output current against fb, gate held     balance, slope and tanh limit at five vin
 tau_gm, gmc, c_casc                      ``ea_ac.spice``, fb driven; casc driven by a current   one pole; conductance and capacitance of casc
@@ -65,13 +65,13 @@ The model bench then compiles the model, sweeps its input from 1.5 to 3.0 V thro
 ===========================================  ============  ============  ============
 figure                                       tt            slow          fast
 ===========================================  ============  ============  ============
-vout, model against transistors (mV)         0.47          0.56          0.38
-PSRR at 100 Hz, transistors / model (dB)     68.8 / 70.2   66.9 / 66.6   68.1 / 70.1
-PSRR at 100 kHz, transistors / model (dB)    26.4 / 28.3   26.1 / 28.1   26.2 / 28.3
-least PSRR, transistors / model (dB)         16.7 / 15.5   16.5 / 15.0   17.6 / 16.4
+vout, model against transistors (mV)         0.33          0.40          0.26
+PSRR at 100 Hz, transistors / model (dB)     68.9 / 69.7   66.7 / 66.3   68.1 / 69.7
+PSRR at 100 kHz, transistors / model (dB)    25.0 / 27.0   24.5 / 26.6   25.1 / 27.1
+least PSRR, transistors / model (dB)         20.4 / 22.2   19.5 / 21.5   21.5 / 23.0
 ===========================================  ============  ============  ============
 
-The rows ``model`` (10 mV), ``model_psrr`` (3 dB) and ``model_psrr_wide`` (the model's least PSRR at least the 12 dB of psrr_wide) hold these at every corner. Above 1 MHz the model's PSRR lies 3 to 5 dB under the transistors', where the fitted bias response (one pole and one resonance) misses part of the amplifier's measured response between 1 and 3 MHz.
+The rows ``model`` (10 mV), ``model_psrr`` (3 dB) and ``model_psrr_wide`` (the model's least PSRR at least the 12 dB of psrr_wide) hold these at every corner. Above 1 MHz the model's PSRR lies 2 to 5 dB under the transistors', where the fitted bias response (one pole and one resonance) misses part of the amplifier's measured response between 1 and 3 MHz.
 
 Limits of the model
 -------------------
@@ -81,4 +81,4 @@ The model starts at its DC solution. It holds no start-up, no kick of the refere
 Planted fault
 -------------
 
-``tests/faults/cc_on_gate.patch`` moves Cc from the cascode's source onto the pass gate in the pass leaf's schematic and layout together, a slip in one net name that makes the compensation Miller's. The pass block's runs then put Cc into c_gd, the model follows it, and its least PSRR falls to about 0 dB at tt, slow and fast (-0.02 to 0.11 dB in a run of the patched copy on its extraction, with the transistors at 0.01 dB at fast), so the ``model_psrr_wide`` row catches it.
+``tests/faults/cc_on_gate.patch`` moves Cc from the cascode's source onto the pass gate in the pass leaf's schematic and layout together, a slip in one net name that makes the compensation Miller's. The pass block's runs then put Cc into c_gd, the model follows it, and its least PSRR falls to about 0 dB at tt, slow and fast (-0.03 to 0.16 dB in signoff's run of the patched copy on its extraction), so the ``model_psrr_wide`` row catches it.

@@ -93,8 +93,8 @@ set nunit [lay::mos sg13_hv_nmos 1 10]
 set nbias [lay::mos sg13_hv_nmos 2 10]
 set ntail [lay::mos sg13_hv_nmos 0.5 10]
 set nbuf [lay::mos sg13_hv_nmos 3 10]
-set casc1 [lay::mos sg13_hv_nmos 4 2]
-set casc2 [lay::mos sg13_hv_nmos 10 2 2]
+set casc1 [lay::mos sg13_hv_nmos 4 1]
+set casc2 [lay::mos sg13_hv_nmos 10 1 2]
 set punit [lay::mos sg13_hv_pmos 1 10]
 set pcasc [lay::mos sg13_hv_pmos 0.5 10]
 set prep [lay::mos sg13_hv_pmos 0.67 1]
@@ -105,7 +105,7 @@ set ptrack [lay::mos sg13_hv_pmos 2 0.5 1 {botc 0}]
 set pbrake [lay::mos sg13_hv_pmos 1 0.5 1 {botc 0}]
 set ppull [lay::mos sg13_hv_pmos 5 0.5 1 {botc 0}]
 set ycap [lay::cmim 10 10]
-set fcap [lay::cmim 18.3 18.3]
+set fcap [lay::cmim 25.8 25.8]
 
 # gaps between device extents (a pmos extent holds its own n-well), ring bottoms
 set ngap 0.62
@@ -129,7 +129,7 @@ lassign [ea::row p 0 $r2 $ngap [list dp1 $pair 5 xm1_0 $pair 5 xm2_0 $pair 5 xm2
     xm1_1 $pair 5 dp2 $pair 5]] px py gp
 
 # cascodes, and the tracker's feed into casc on the same gate line
-lassign [ea::row p [expr {$px + 2}] $r2 $ngap [list xm1c $casc1 4 xm2c $casc2 10 xtk $ntrack 5]] kx ky gk
+lassign [ea::row p [expr {$px + 2}] $r2 2.12 [list xm1c $casc1 4 xm2c $casc2 10 xtk $ntrack 5]] kx ky gk
 
 # ibias mirror, the tracker's and the brake's copies last
 # The ring starts 4 um right of the cascodes, so that the drain of xmnp rises onto a gate contact of the
@@ -286,10 +286,11 @@ ea::diode xmcd1.S $gc
 ea::gates xm1c.G xm2c.G1 $gk
 ea::drop xmcd4.G $tn 74.0
 set bottom [expr {$gk - 10.44}]
-lay::via 1 49.7 $bottom
-lay::wire metal2 49.7 $bottom 49.7 $tn
-lay::via 2 49.7 $tn
-lay::track $tn 49.7 92.0
+set x [ea::x xm2c.G1]
+lay::via 1 $x $bottom
+lay::wire metal2 $x $bottom $x $tn
+lay::via 2 $x $tn
+lay::track $tn $x 92.0
 lay::strap 92.0 $tn $tp $tn $tp
 lay::track $tp 92.0 [ea::x xmcb.D]
 ea::drop xmcb.D $tp
@@ -327,7 +328,7 @@ ea::jump xm1c.D $gm
 # out, with the second drain of xm2c (it carries no label) beside the first
 foreach pin {xmp2_0.D xmp2_1.D xmps_0.D xmps_1.D xmps_2.D xm2c.D0 xmr.G xkpu.D} {ea::drop $pin $to}
 lassign [lay::pin xm2c.S1] x y
-set x [expr {$x + 2.38}]
+set x [expr {2 * $x - [ea::x xm2c.D0]}]
 lay::via 1 $x $y
 lay::wire metal2 $x $y $x $to
 lay::via 2 $x $to

@@ -1,10 +1,10 @@
 # Floorplan, left to right:
-#   Cout, ten 82 x 41 um halves in two rows, one metal5 plate on gnd and one TopMetal1 plate on vout
+#   Cout, twenty 82 x 41 um halves in four rows, one metal5 plate on gnd and one TopMetal1 plate on vout
 #   Cc, with the pass device in its vin ring and xcg above it
-#   xcd, with the damping resistor's ring above it
+#   xcd, with the damping resistor's ring above it, as tall as Cout
 # vout reaches Cc's top plate from the drains through a via stack beside the ring, and Cc's plate is
-# joined to Cout's on TopMetal1. The channel over the pass device carries gate on metal3, vin on metal4
-# and gnd on metal3 to the resistor's ring; every port leaves at the top edge on metal4.
+# joined to Cout's on TopMetal1. The channel along the top edge carries gate on metal3 and vin on metal4,
+# which also takes the resistor's n ring; every port leaves at the top edge on metal4.
 
 namespace eval pass {}
 
@@ -65,36 +65,30 @@ proc pass::y {pin} {
 # device cells
 set pmos [lay::mos sg13_hv_pmos 10 1 8]
 set half [pass::mim 82 41]
-set ccap [pass::mim 58.9 58.9]
+set ccap [pass::mim 46.2 46.2]
 set dcap [pass::mim 36.5 36.5]
 set gcap [pass::mim 15 15]
 set segments 25
-set seg [pass::rhigh 33.8]
-
-# heights: top of the leaf, and the channel's tracks
-set ytop 90.0
-set track(gate) 81.0
-set track(vin) 84.0
-set track(gnd) 87.5
+set seg [pass::rhigh 135.2]
 
 # Cout: halves abutted, so that their metal5 plates merge and the MIMs sit 1.2 um apart
 set pitchx 83.2
 set pitchy 42.2
-for {set row 0} {$row < 2} {incr row} {
+for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 5} {incr col} {
-        lay::place xco[expr {$col + 1}]_[expr {$row + 1}] $half \
+        lay::place xco[expr {$col + 1 + 5 * ($row / 2)}]_[expr {$row % 2 + 1}] $half \
             [expr {$pitchx * ($col + 0.5)}] [expr {$pitchy * ($row + 0.5)}]
     }
 }
 set coutx [expr {5 * $pitchx}]
-set couty [expr {2 * $pitchy}]
+set couty [expr {4 * $pitchy}]
 lay::fill metal6 0.8 0.8 [expr {$coutx - 0.8}] [expr {$couty - 0.8}]
 
-# Cc, 2 um right of Cout
+# Cc, 2 um right of Cout, at the left of a slot 60.1 um wide under the pass device
 set ccx0 [expr {$coutx + 2.0}]
 set ccx1 [expr {$ccx0 + 60.1}]
-set ccy1 60.1
-lay::place xcc $ccap [expr {($ccx0 + $ccx1) / 2.0}] [expr {$ccy1 / 2.0}]
+set ccy1 47.4
+lay::place xcc $ccap [expr {$ccx0 + $ccy1 / 2.0}] [expr {$ccy1 / 2.0}]
 
 # xcd, and the resistor's ring over it
 set cdx0 [expr {$ccx1 + 1.9}]
@@ -117,10 +111,11 @@ lay::fill nwell [expr {$rx0 - 0.82}] [expr {$ry0 - 0.82}] [expr {$rx1 + 0.82}] [
 # xcg, right of the ring
 set cgx0 [expr {$rx1 + 2.4}]
 set cgx1 [expr {$cgx0 + 16.2}]
-set cgy1 [expr {$track(gate) - 0.9}]
+set cgy1 80.1
 lay::place xcg $gcap [expr {($cgx0 + $cgx1) / 2.0}] [expr {$cgy1 - 8.1}]
 
 # damping resistor: segments 1.4 um apart, so that their SalBlock, pSD and EXTBlock stay apart
+# They lie in an n-well on vin, so that their capacitance to the body loads the gate towards vin.
 lassign $lay::devbox($seg) sx0 sy0 sx1 sy1
 set pitchr 1.4
 set hx0 [expr {$cdx0 + 0.3}]
@@ -132,7 +127,13 @@ for {set k 1} {$k <= $segments} {incr k} {
 }
 set hx1 [expr {$sx + $pitchr * ($segments - 1) + $sx1 + 1.5}]
 set hy1 [expr {$sy + $sy1 + 1.5}]
-lay::ring p $hx0 $hy0 $hx1 $hy1
+lay::ring n $hx0 $hy0 $hx1 $hy1
+lay::fill nwell [expr {$hx0 - 0.82}] [expr {$hy0 - 0.82}] [expr {$hx1 + 0.82}] [expr {$hy1 + 0.82}]
+
+# the leaf's top, over Cout and the resistor's ring, and the channel's tracks under it
+set ytop [expr {max($couty, $hy1) + 5.6}]
+set track(gate) [expr {$ytop - 9.0}]
+set track(vin) [expr {$ytop - 6.0}]
 
 # segments in series, joined at the bottom and the top in turn, from gate at the top of the first
 for {set k 1} {$k < $segments} {incr k} {
@@ -183,6 +184,7 @@ set x [expr {$cgx1 - 0.3}]
 pass::via 4 [expr {$x - 0.15}] [expr {$cgy1 - 15.2}] [expr {$x + 0.15}] [expr {$cgy1 - 1.0}]
 lay::fill metal4 [expr {$x - 1}] [expr {$cgy1 - 15.3}] [expr {$x + 1}] $track(vin)
 lay::portlabel vin metal4 $vinx [expr {$ytop - 0.5}]
+lay::stack [expr {($hx0 + $hx1) / 2.0}] $hy1 1 4
 
 # gate: the gate contacts on one bar, up to the gate track, xcg's top plate and the first segment
 # The bar runs from the contacts' lower edge upwards, because a via1 centred on a contact would bring
@@ -224,21 +226,11 @@ lay::fill metal6 [expr {$gdx - 1}] [expr {$cdy1 - 1.7}] [expr {$gdx + 1}] [expr 
 
 # casc: Cc's bottom plate at its top left corner
 set x [expr {$ccx0 + 0.7}]
-pass::via 4 [expr {$ccx0 + 0.1}] 59.64 [expr {$ccx0 + 1.3}] 59.96
-lay::fill metal4 [expr {$x - 0.6}] 59.6 [expr {$x + 0.6}] $ytop
+pass::via 4 [expr {$ccx0 + 0.1}] [expr {$ccy1 - 0.46}] [expr {$ccx0 + 1.3}] [expr {$ccy1 - 0.14}]
+lay::fill metal4 [expr {$x - 0.6}] [expr {$ccy1 - 0.5}] [expr {$x + 0.6}] $ytop
 lay::portlabel casc metal4 $x [expr {$ytop - 0.5}]
 
-# gnd: Cout's plate at its top left corner for the port, and at its top right corner along the gnd
-# track to the resistor's ring
+# gnd: Cout's plate at its top left corner
 pass::via 4 0.2 [expr {$couty - 0.45}] 2.0 [expr {$couty - 0.15}]
 lay::fill metal4 0 [expr {$couty - 0.5}] 2.0 $ytop
 lay::portlabel gnd metal4 1.0 [expr {$ytop - 0.5}]
-set x [expr {$coutx - 1.0}]
-lay::via 4 $x [expr {$couty - 0.3}]
-lay::wire metal4 $x [expr {$couty - 0.3}] $x $track(gnd) 1.0
-lay::via 3 $x $track(gnd)
-set tap [expr {($hx0 + $hx1) / 2.0}]
-lay::wire metal3 $x $track(gnd) $tap $track(gnd) 1.0
-lay::via 2 $tap $track(gnd)
-lay::wire metal2 $tap $track(gnd) $tap $hy1 1.0
-lay::via 1 $tap $hy1

@@ -4,7 +4,7 @@
 module regulator(vin, vout, gnd);
 inout vin, vout, gnd;
 electrical vin, vout, gnd;
-electrical gate, casc, gd;
+electrical gate, casc, gb, gd;
 electrical lag, slow, ring, swing, held, slow_g, ring_g, swing_g;
 
 // reference from the rail: vref at 27 C and vrail0, its temperature terms and line sensitivity
@@ -83,6 +83,7 @@ parameter real lambda_p = 0.1;
 // gate to vin, damping resistor and capacitor to vin, gate to vout and to ground
 parameter real c_gv = 1e-12;
 parameter real r_d = 1e6;
+parameter real c_b = 0.1e-12;
 parameter real c_d = 1e-12;
 parameter real c_gd = 10e-15;
 parameter real c_gg = 10e-15;
@@ -177,7 +178,9 @@ analog begin
     // pass device and its network
     I(vin, vout) <+ ipass;
     I(gate, vin) <+ c_gv * ddt(V(gate, vin));
-    I(gate, gd) <+ V(gate, gd) / r_d;
+    I(gate, gb) <+ V(gate, gb) / (r_d / 2);
+    I(gb, vin) <+ c_b * ddt(V(gb, vin));
+    I(gb, gd) <+ V(gb, gd) / (r_d / 2);
     I(gd, vin) <+ c_d * ddt(V(gd, vin));
     I(gate, vout) <+ c_gd * ddt(V(gate, vout));
     I(gate, gnd) <+ c_gg * ddt(V(gate, gnd));

@@ -13,8 +13,9 @@ xm1 d1 fb tail gnd sg13_hv_nmos w=10u l=5u
 xm2 casc vref tail gnd sg13_hv_nmos w=10u l=5u
 
 * cascodes at the same low density on both sides, wide so that the bias diode can sit near 80 times their density
-xm1c dm ncas d1 gnd sg13_hv_nmos w=4u l=2u
-xm2c out ncas casc gnd sg13_hv_nmos w=20u l=2u ng=2
+* 1u long, since at 2u the margin at 8 uA was about 4 degrees lower
+xm1c dm ncas d1 gnd sg13_hv_nmos w=4u l=1u
+xm2c out ncas casc gnd sg13_hv_nmos w=20u l=1u ng=2
 
 * mirror load from vin, long for matching and output resistance
 xmp1 dm dm vin vin sg13_hv_pmos w=2u l=10u
@@ -67,7 +68,7 @@ xkb pb ibias gnd gnd sg13_hv_nmos w=0.5u l=10u
 xkd pb pb vin vin sg13_hv_pmos w=1u l=10u
 xkq q pb vin vin sg13_hv_pmos w=0.5u l=10u
 xkt p pb vin vin sg13_hv_pmos w=1u l=10u
-xcf vout q cap_cmim w=18.3u l=18.3u
+xcf vout q cap_cmim w=25.8u l=25.8u
 xkqd q q gnd gnd sg13_hv_nmos w=1u l=2u
 xkm p q gnd gnd sg13_hv_nmos w=1u l=2u
 xkpd p p vin vin sg13_hv_pmos w=1u l=0.5u

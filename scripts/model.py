@@ -204,7 +204,7 @@ def fit_pass(vsg_low, vsg_high, i_low, i_high, gm_high, gds_high, vsd, thermal):
     return through(params["n_p"])
 
 
-def fit_damping(frequency, admittance):
+def lumped_damping(frequency, admittance):
     """A capacitor in parallel with a series R-C, fitted to an admittance over frequency."""
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
     omega = 2 * np.pi * frequency
@@ -233,9 +233,37 @@ def fit_damping(frequency, admittance):
     resistance, capacitance = elements(shunt)
     if not (shunt > 0 and resistance > 0 and capacitance > 0):
         raise ModelError("the gate's admittance to vin is not a capacitor beside a series R-C")
-    if error(shunt) > 0.01 * len(frequency):
-        raise ModelError("the gate's admittance to vin does not fit a capacitor beside a series R-C")
     return {"c_gv": shunt, "r_d": resistance, "c_d": capacitance}
+
+
+def line_admittance(omega, shunt, resistance, body, capacitance):
+    """A capacitor beside the damping resistor in two halves, with the body capacitance between them,
+    in series with the damping capacitor."""
+    half = resistance / 2
+    middle = 1j * omega * body + 1 / (half + 1 / (1j * omega * capacitance))
+    return 1j * omega * shunt + 1 / (half + 1 / middle)
+
+
+def fit_damping(frequency, admittance):
+    """The gate's network to vin: c_gv beside r_d, whose capacitance to its body on vin (c_b) sits at
+    its middle, in series with c_d. The R-C without a body, fitted below 100 kHz, is the start."""
+    frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
+    omega = 2 * np.pi * frequency
+    low = frequency <= 1e5
+    if low.sum() < 3 or low.sum() == len(frequency):
+        raise ModelError("the gate's admittance needs points both below and above 100 kHz")
+    start = lumped_damping(frequency[low], admittance[low])
+
+    def error(logs):
+        return float(np.sum(np.abs(np.log(line_admittance(omega, *np.exp(logs)) / admittance)) ** 2))
+
+    logs = np.log([start["c_gv"], start["r_d"], 0.1 * start["c_gv"], start["c_d"]])
+    for _ in range(3):
+        logs, value = simplex(error, logs, steps=1500)
+    if value > 0.01 * len(frequency):
+        raise ModelError("the gate's admittance to vin does not fit a capacitor beside the damping line")
+    shunt, resistance, body, capacitance = (float(v) for v in np.exp(logs))
+    return {"c_gv": shunt, "r_d": resistance, "c_b": body, "c_d": capacitance}
 
 
 def simplex(function, start, steps=400):

@@ -127,6 +127,31 @@ def test_damping_network():
     assert fitted["c_d"] == pytest.approx(capacitance, rel=1e-3)
 
 
+def test_damping_line_with_its_body():
+    frequency = np.logspace(2, 6.3, 44)
+    omega = 2 * np.pi * frequency
+    shunt, resistance, body, capacitance = 0.55e-12, 11e6, 0.24e-12, 2.05e-12
+    admittance = model.line_admittance(omega, shunt, resistance, body, capacitance)
+    fitted = model.fit_damping(frequency, admittance)
+    assert fitted["c_gv"] == pytest.approx(shunt, rel=0.02)
+    assert fitted["r_d"] == pytest.approx(resistance, rel=0.02)
+    assert fitted["c_b"] == pytest.approx(body, rel=0.05)
+    assert fitted["c_d"] == pytest.approx(capacitance, rel=0.02)
+
+
+def test_damping_needs_both_sides_of_100_khz():
+    frequency = np.logspace(2, 4.5, 20)
+    admittance = model.line_admittance(2 * np.pi * frequency, 0.5e-12, 2.5e6, 0.1e-12, 2e-12)
+    with pytest.raises(model.ModelError, match="100 kHz"):
+        model.fit_damping(frequency, admittance)
+
+
+def test_damping_rejects_a_resistor():
+    frequency = np.logspace(2, 6.3, 44)
+    with pytest.raises(model.ModelError):
+        model.fit_damping(frequency, np.full(44, 1e-6, complex))
+
+
 def test_one_pole_transconductance():
     frequency = np.logspace(1, 7, 61)
     level, pole = 1.25e-6, 1.4e6
