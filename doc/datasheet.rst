@@ -136,7 +136,7 @@ When vin falls below vout the loop cannot hold the rail, which then follows the 
 * four 3 us gaps of the source to 0 V through 3 kohm into 1 nF, as a reader's amplitude modulation makes: the rail peaks at 1.259 V and is back within 52 us of the last gap;
 * 200 us sags through 3 kohm to 1.2 V and to 0.8 V: the rail peaks at 1.262 V and is back within 1.06 ms.
 
-In the deep gaps and the sag to 0.8 V at slow the rail collapses with the pin and the reference stops, and the return is a new start-up. During a gap at 1.1 V the rail sits 60 to 140 mV under the pin, below the window. The figures at each corner and load are in ``doc/design.rst``, and the crossings (slow at 3.0 V, fast at 1.5 V) in ``doc/crossings.rst``.
+In the deep gaps and the sag to 0.8 V at slow the rail collapses with the pin and the reference, fed from the rail, falls with it, so rail and reference come back together. During a gap at 1.1 V the rail sits 60 to 140 mV under the pin, below the window. The figures at each corner and load are in ``doc/design.rst``, and the crossings (slow at 3.0 V, fast at 1.5 V) in ``doc/crossings.rst``.
 
 Area
 ----
@@ -189,6 +189,7 @@ Records
 Open items
 ----------
 
+* At the crossing slow_bcs (ss, 0 C, 1.5 V, bcs passives) and 8 uA the rail is back in its window 2984 us after the 200 us sag to 0.8 V, over the 2000 us of sag_back (a run outside CI, ``doc/crossings.rst``); at the corners of CI the row holds, at most 1055 us at slow.
 * The clamp row's peak at slow is 3.290 V, 10 mV inside its limit. With less storage on vin the input can rise above 3.3 V at slow.
 * The life bench's lowest vout at fast is 1.0634 V, 7 mV inside the window.
 * The model carries no start-up and no return from below the rail, its parameters other than vref(T) and the thermal voltage keep their values from the corner's own temperature, and its PSRR is held to the transistors only at 8 uA (``doc/model.rst``).

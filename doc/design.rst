@@ -86,7 +86,7 @@ life, droop on 0.8 to 8 uA (mV)            70.0          67.6          74.4
 life, overshoot on 8 to 0.8 uA (mV)        30.5          28.2          34.3
 =========================================  ============  ============  ============
 
-The loop bench opens the loop at the pass gate with every device whose gate is that net on its probe's side (the pass fingers, the replica and the start-up's xmu2), so that every loop through the gate is cut at once, and takes the worst margin over every unity crossing. At the crossings of the ranges (tt, slow and fast, each at 0 and 70 C and at 1.5 and 3.0 V, ``signoff sim signoff/regulator.toml loop --corner tt,slow,fast --at temp=0,70 --at vdd=1.5,3.0 --at iload=0,8u``, outside CI) the least margin is 49.2 degrees at 8 uA (fast, 0 C, 1.5 V) and 52.5 degrees at no load (fast, 0 C). The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us.
+The loop bench opens the loop at the pass gate with every device whose gate is that net on its probe's side (the pass fingers, the replica and the start-up's xmu2), so that every loop through the gate is cut at once, and takes the worst margin over every unity crossing. At the crossings of the ranges (tt, slow and fast, each at 0 and 70 C and at 1.5 and 3.0 V, ``signoff sim signoff/regulator.toml loop --corner tt,slow,fast --at temp=0,70 --at vdd=1.5,3.0 --at iload=0,8u``, outside CI) the least margin is 49.2 degrees at 8 uA (fast, 0 C, 1.5 V) and 52.5 degrees at no load (fast, 0 C), and the process and passive crossings give 49.0 degrees at slow_bcs and 8 uA (``doc/crossings.rst``). The life bench's load step falls on the falling edge of a reader dip, so each droop includes the input's 0.2 V step in 1 us.
 
 Input below the rail
 --------------------
@@ -122,7 +122,7 @@ sag, back in the window (us)                        5 to 29           23 to 1055
 
 At 8 uA the gate never rises more than 22 mV above its working level in the gap, and at the return it sits within 13 mV of it at every corner, so the pass device comes back with its own current. At 0.8 uA the gate's source-gate voltage falls by up to 0.43 V in the gap, and at slow after a fall from 3.0 V it is still 0.41 V low at the return, with gd 0.22 V low behind the damping resistor. The rail, at 1.03 V at the end of that gap, then comes back into its window only as the loop brings the gate back, which is the 26.9 us of pause_back. Both depart from the working level on the side that lowers the pass current, not the side that sets the peak.
 
-In the gaps and the 0.8 V sag at slow the rail collapses with the pin, the reference stops, and the return is a new start-up, which is what the longest times back are. During a gap at 1.1 V the rail sits 60 to 140 mV under the pin, below the window.
+In the gaps and the 0.8 V sag at slow the rail collapses with the pin and the reference, fed from the rail, falls with it, so rail and reference come back together, which is what the longest times back are. During a gap at 1.1 V the rail sits 60 to 140 mV under the pin, below the window.
 
 Choice of the scheme
 --------------------

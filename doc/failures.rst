@@ -205,7 +205,7 @@ Divider ratio on the extraction
    On the drawn divider with the estimated wells (36 fF on each net, against 20 fF before) and its extracted wiring, the ratio 10 us after power-up was 0.6625 at tt, 0.62% under 2/3 and over the 0.5% of the divider_ratio row. xcf went from 11.15 to 12.9 um (187 to 250 fF), which gives at most 0.27% (at slow) on the extracted leaf at tt, slow and fast.
 
 Start-up with mismatch on the top cell
-   On the top cell's extraction, seeded sample 3 of the 12 at slow, 1.5 V and 8 uA does not start (startup bench, startup_mismatch row). The rail stops near 0.24 V with en high, nbs at 0.58 V and the gate at 0.75 V, so the pass device carries the load at that rail, and the reference never starts (vref 0.01 V). The 1u/2u pull-down xms1 loses to the amplifier's buffer, which the pass replica biases before the reference runs. With the core alone extracted, the 12 samples had ended from 1.224 to 1.297 V; the extraction of every leaf draws each finger's mismatch apart, so the samples are new draws. A longer run (0.4 s) did not help. The row stands open in signoff/pending; a stronger pull-down or a weaker replica bias before release is the next step, and needs the start-up leaf redrawn.
+   On the top cell's extraction, seeded sample 3 of the 12 at slow, 1.5 V and 8 uA does not start (startup bench, startup_mismatch row). The rail stops near 0.24 V with en high, nbs at 0.58 V and the gate at 0.75 V, so the pass device carries the load at that rail, and the reference never starts (vref 0.01 V). The 1u/2u pull-down xms1 loses to the amplifier's buffer, which the pass replica biases before the reference runs. With the core alone extracted, the 12 samples had ended from 1.224 to 1.297 V; the extraction of every leaf draws each finger's mismatch apart, so the samples are new draws. A longer run (0.4 s) did not help. With the compensation of the entry on the phase margin below (smaller Cc, 1u cascodes, a new pass leaf and amplifier leaf, so again new draws), all 12 seeded samples start, from 1.214 to 1.289 V, and a second draw of 12 (seed 2, outside CI) from 1.207 to 1.290 V. Neither the pull-down nor the replica changed, so the case is not shown to be gone, only not met in these 24 samples.
 
 Start-up stalled by a slow input ramp
    On the top cell's extraction at ff, 70 C, with the input ramped to 1.5 V in 10 ms through 1 kohm into 1 nF and 8 uA drawn (startup bench, row startup_slow), the rail rises to about 0.3 V and falls back: 0.039 V at 50 ms and still falling at fast, 0.086 V at tt with 70 C (a run outside CI); tt and slow at their own temperatures end at 1.197 and 1.258 V. en is lifted only through its 1 pF, about 150 pA on that ramp, and the release path, 400 times isense, empties it while the reference has only begun to conduct on a rail near 0.25 V; the gate pull-down lets go, the loaded rail falls, the reference goes back to its zero state, and nothing lifts en at a steady input. The benches' other ramps (0.1 us to 1 ms) couple 1.5 nA or more into en. An ideal 1 nA source from vin into en, in a scratch copy of the run deck outside the project, brought the rail up at tt and fast, 70 C. Three drawn sources were tried, each with the release at 40 times isense (xms2 as eight 0.5u/1u fingers) and ks held up while en is high by 0.15u/50u from vin through a 1u/1u switch on en; the start-up leaf and the top cell were redrawn for them (DRC and LVS clean, 146.86 x 37.72 um). 1: 0.15u/1000u with its gates at ground as ten 100 um devices. On the schematic ngspice stopped with a time step too small at 2 of the startup bench's 15 points; a deck of the stack alone drove its inner nodes to -2.4 V with 50 um devices and -7.5 V with 100 um ones, which no physical circuit does, and not with 10 to 30 um ones. 2: the same as forty 25 um devices. Every startup bench point met on the schematic, but its current at 3.0 V (about 14.5 nA at tt, scaled from a deck of a 300 um device alone) would flow into the hold after release, against the 5 nA of release_current. 3: the same with its gates on the rail. On the schematic 200 ms ramps to 1.5 V started at slow, fast and tt with 70 C. On the extraction startup_slow ended at 1.133 to 1.258 V, all 12 startup_mismatch samples started (1.215 to 1.321 V), release_current was 3.92 nA at fast and core and top signed off, but ngspice stopped with a time step too small in the dc bench (tt, 0 C, no load, 4 of 12 runs) and in the model bench at two corners, and the ramp bench's operating point at slow fell into the zero state, because the node list has no entry for the source's 41 inner nodes. That design was not landed. 4: a lift from vin of two 0.15u/25u PMOS in series, the first on vout and the second on the pass gate, with xms2 left at 400 times isense, so that the lift and the gate pull-down hold each other on until the release outruns them. It met every startup bench point on the schematic and startup_slow on the extraction (1.133 to 1.258 V), but after a 200 ms ramp to 1.5 V at fast (a run outside CI) the rail stayed at 3 uV: until en rises the gate follows vin, 70 mV under it, so the lift is off, and the release path's leakage held en at 0.03 V against the capacitor's 7.5 pA. Fix: a 1u/1u NMOS on ks from the lift's middle node into en, so the lift also runs while the reference has not started, whatever the gate does; ks is already held up by its own leaker until vref pulls it down. On the extraction startup_slow now ends at 1.133 to 1.258 V, and runs outside CI of the same bench start at tt, 70 C after a 10 ms ramp (1.201 V) and after 200 ms ramps to 1.5 V at fast with 0 and 70 C, tt with 70 C and slow with 0 and 70 C, and to 3.0 V at fast (1.123 to 1.266 V).
@@ -229,3 +229,6 @@ Model of the damping network as one R-C
 
 Cascodes of 1u in the amplifier's layout
    The amplifier's layout placed the via onto the bottom gate contact of xm2c at a fixed x and the second drain 2.38 um from its source, both for 2u fingers. With 1u cascodes the via landed beside the gate (Metal1 area) and ncas lost the cascodes' gates (LVS). Both now come from the device's pins, and the cascode row keeps its former width with 2.12 um between devices, so the rows over it do not move.
+
+Rail's return after the deep sag at slow_bcs (open)
+   At the crossing slow_bcs (ss, 0 C, 1.5 V, bcs passives) with 8 uA, the sag bench's rail is not back in its window 2.8 ms after the 200 us sag to 0.8 V, where the bench ends (top cell's extraction, run outside CI); with the run extended to 14 ms it is back after 2984 us, over the 2000 us of sag_back. The design before the compensation's mend gave 876 us there on its own extraction, and at the slow corner of CI the row went from 486 to 1055 us. After the return the reference, fed from the low rail, is left half running and the start-up released. The loop holds fb within 20 mV of vref, but vref is only 0.52 to 0.57 V, so rail and reference climb together on about 15 nA of surplus. A larger Cc leaves the rail higher at the end of the sag (0.52 against 0.41 V with 5.2 pF), and the climb then starts higher. On the extracted netlist with one element changed, Cc at 3.6, 4.0 and 5.2 pF gave 1928, 1294 and 571 us, against a margin at slow and 8 uA of 47.2, 45.0 and 40.3 degrees (the loop bench on the same extraction with the same change); half the Cout gave 5474 us, the old damping resistor 2762 us, and the brake's old capacitor 3068 us. The case is listed in signoff/pending and in the crossings; a mend that does not give back the margin is not found yet.

@@ -18,7 +18,7 @@ Every block is drawn in Magic from the kit's device generators (`layout/`, see `
 
 ## Results
 
-The table holds the whole regulator on the top cell's extraction (the six drawn leaves with their routes, with the estimated n-well junctions of the divider and the limiter) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from `signoff run signoff/regulator.toml`, the run that CI makes, taken from its `spec/values.csv` as the range at each corner. The rows of one leaf (limiter, clamp, reference) run on that leaf's extraction. `doc/datasheet.rst` gives each row's limit and worst figure. Items still open would stand in `signoff/pending`, which `signoff run` prints; it is empty.
+The table holds the whole regulator on the top cell's extraction (the six drawn leaves with their routes, with the estimated n-well junctions of the divider and the limiter) at the tt, slow and fast corners (slow: ss, 0 C, 1.5 V; fast: ff, 70 C, 3.0 V, each with its resistor and capacitor corner), from `signoff run signoff/regulator.toml`, the run that CI makes, taken from its `spec/values.csv` as the range at each corner. The rows of one leaf (limiter, clamp, reference) run on that leaf's extraction. `doc/datasheet.rst` gives each row's limit and worst figure. Items still open stand in `signoff/pending`, which `signoff run` prints. It holds one, from the crossings run outside CI (`doc/crossings.rst`): at slow_bcs and 8 uA the rail takes 2984 us to come back after the sag to 0.8 V, over the 2000 us of sag_back.
 
 | figure | tt | slow | fast | row |
 |---|---|---|---|---|
