@@ -216,7 +216,7 @@ Rows moved by the drawn leaves and the routes
 Phase margin at 8 uA with every gate on the pass gate cut
    The loop bench moved only the pass fingers' gates onto its probe and left the amplifier's replica xmr (0.67u/1u), whose gate is the same net, on the amplifier's side, so a loop through the gate stayed closed and the bench read 51.6 degrees. With every device whose gate is the pass gate on the probe's side (the fingers, xmr and the start-up's xmu2), the top cell's extraction gives 23.3 degrees at slow, 24.6 at tt and 27.7 at fast at 8 uA (unity gain near 0.88 MHz) and 63.0 to 68.2 at no load. At 8 uA the loop gain has a plateau of 11 to 13 dB from 0.2 to 0.4 MHz, near gm*Cc*Rd/Cout for the inner loop from vout through Cc, the cascode, the damping resistor and the pass device, and two close poles near 1 MHz end it. Three changes were run on the loop and life decks of the top cell's extraction with ideal elements added, outside the project. 1: the damping resistor cut to 0.3 to 0.4 Mohm with 1 pF gave 55 to 64 degrees at 0 and 8 uA, but the life bench's lowest vout at fast fell to 1.044 V (droop 96 mV against 74.5), because the same inner loop sets the response to the 0.8 to 8 uA step (unity gain at 0.8 uA from 174 to 76 kHz); 20 pF more Cout left it at 1.048 V. 2: a damping conductance in proportion to the replica's current, so that only a high load lowers the resistor, gave 61 to 76 degrees and 1.033 V at 34 S/A, and 44.7 degrees at slow and 1.044 V at 15 S/A. 3: a resistor in series with Cc gave 46.8 to 62 degrees and 1.007 V at 600 kohm. Halving Cc gave 40 to 44 degrees at no load and 35 to 41 at 8 uA, and 100 or 200 pF more Cout took the no-load margin to 42 to 48 and 34 to 39 degrees. In this loop the step's droop follows gm*Cc*Rd and the margin at 8 uA follows gm*Cc*Rd/Cout, so both limits together need several times the Cout or a separate fast path for load steps. Two further runs of the same kind looked at such a path, with 1 pF more from the gate to vin (50.5 to 55.8 degrees at 0 and 8 uA, life at fast 1.031 V). An ideal pull-down on the gate of ten times 0.5 pF times the rail's fall rate, less 5 nA, brought the life bench at fast back to 1.094 V and kept the pause bench's peaks under 1.264 V, though the gaps bench's peak at fast and 0.8 uA rose to 1.313 V. The same pull-down sensed from vin rather than from ground fired on every input return (rail up to 2.97 V). Drawn as transistors (a 0.5 pF capacitor from vout into the source of a common-gate NMOS, a PMOS mirror from vin and a tenfold NMOS pull-down held off at rest by twice the mirror's current), it fired only half a microsecond into the step and left the life bench at fast at 1.035 V, and with 1 pF of sensing, a smaller output mirror or a lower threshold at most 1.046 V. The common-gate device carries 5 nA at rest, so its source must fall about 90 mV, with its gate following through its own capacitance, before it passes ten times that, and the sensed current lags the rail; a faster sense node needs tens of nanoamps standing.
 
-   The mend was found on copies of the top cell's loop and life decks, again with the netlists changed outside the project. Probes of the opened loop at tt and 8 uA showed casc following vout to within 0.5 dB at 1 MHz, so that Cc no longer fed the cascode as a current there, and ncas, the tail and the buffer's bias node np turned 110 to 170 degrees from their low-frequency phase by 1 MHz. A quarter of the Cc with four times the damping resistor gave 51.8 to 58.3 degrees at 0 and 8 uA, but the life bench at fast fell to 1.038 V. Cc alone at a quarter gave 57.5 to 68.7 degrees at 8 uA and 25.4 to 28.4 at no load; the resistor alone at four times gave 96 to 98 degrees at no load and 19 at 8 uA. Four times Cd in place of four times the resistor gave 35 to 41 degrees at no load (with 20 pF more Cout and Cc at 1.6 pF). More replica current took the margin at 8 uA down (1.34u: 23.8 to 26.1 degrees; 2.68u: 23.1 to 23.8, with no value at slow), and an ideally filtered replica raised it by 3 to 7 degrees but the overshoot on a load release at fast by about 10 mV. With the margin held near 50 degrees by Cc, the droop fell only with Cout: 25 and 50 pF more with Cc at 1.9 and 2.0 pF gave the life bench at fast 1.0564 and 1.0598 V (45.7 and 50.3 degrees), and 50 pF more with Cc at 2.4 pF and 1u output cascodes gave 1.0636 V (51.6 degrees). Output cascodes of 0.5u gave 12 degrees more at 8 uA but 8 mV more droop, and 1u cascodes with 0.2 pF more Cc gave 4 degrees more and 1.5 mV less droop. Drawn, the 100 pF, 2.4 pF and 10 Mohm design gave 59 to 63 degrees at 8 uA but 1.044 V at fast, which the next note explains, and with the resistor's body on vin and Cc at 3.2 pF the top cell's extraction now gives 50.1 to 67.8 degrees over tt, slow and fast at 0 and 8 uA (49.2 degrees at the worst crossing of the ranges, fast, 0 C, 1.5 V and 8 uA) and 1.0634 V at fast on the life bench.
+   The mend was found on copies of the top cell's loop and life decks, again with the netlists changed outside the project. Probes of the opened loop at tt and 8 uA showed casc following vout to within 0.5 dB at 1 MHz, so that Cc no longer fed the cascode as a current there, and ncas, the tail and the buffer's bias node np turned 110 to 170 degrees from their low-frequency phase by 1 MHz. A quarter of the Cc with four times the damping resistor gave 51.8 to 58.3 degrees at 0 and 8 uA, but the life bench at fast fell to 1.038 V. Cc alone at a quarter gave 57.5 to 68.7 degrees at 8 uA and 25.4 to 28.4 at no load; the resistor alone at four times gave 96 to 98 degrees at no load and 19 at 8 uA. Four times Cd in place of four times the resistor gave 35 to 41 degrees at no load (with 20 pF more Cout and Cc at 1.6 pF). More replica current took the margin at 8 uA down (1.34u: 23.8 to 26.1 degrees; 2.68u: 23.1 to 23.8, with no value at slow), and an ideally filtered replica raised it by 3 to 7 degrees but the overshoot on a load release at fast by about 10 mV. With the margin held near 50 degrees by Cc, the droop fell, of the changes tried, only with Cout: 25 and 50 pF more with Cc at 1.9 and 2.0 pF gave the life bench at fast 1.0564 and 1.0598 V (45.7 and 50.3 degrees), and 50 pF more with Cc at 2.4 pF and 1u output cascodes gave 1.0636 V (51.6 degrees). Output cascodes of 0.5u gave 12 degrees more at 8 uA but 8 mV more droop, and 1u cascodes with 0.2 pF more Cc gave 4 degrees more and 1.5 mV less droop. Drawn, the design with 100.8 pF of Cout, 2.4 pF of Cc and 10 Mohm gave 59 to 63 degrees at 8 uA but 1.044 V at fast, which the next note explains, and with the resistor's body on vin and Cc at 3.2 pF the top cell's extraction now gives 50.1 to 67.8 degrees over tt, slow and fast at 0 and 8 uA (49.2 degrees at the worst crossing of the ranges, fast, 0 C, 1.5 V and 8 uA) and 1.0634 V at fast on the life bench.
 
 Damping resistor's body on ground
    Drawn at 10 Mohm as 25 segments of 135.2 um on a grounded ring of substrate taps, the damping resistor gave the life bench at fast 1.044 V on the top cell's extraction, where a netlist with 7.5 Mohm ideal in series with the old 2.74 Mohm of rhigh had given 1.062 V. The kit's rhigh carries a capacitance to its body terminal, about 0.24 pF over the whole resistor as the model's fit finds it, so the resistor was a distributed R-C to ground that held the gate back on the input's dips, and at 8 uA it gave 7 degrees more margin. With the body terminal floating the same netlist gave 1.059 V, and on vin 1.055 V. The resistor now lies in an n-well with a ring of well taps on vin, and Cc went from 2.4 to 3.2 pF to use the margin that the distributed capacitance left (50.1 degrees at slow and 8 uA, 1.063 V at fast).

@@ -80,7 +80,7 @@ parameter real is_p = 1e-6;
 parameter real vt_p = 0.5;
 parameter real n_p = 1.4;
 parameter real lambda_p = 0.1;
-// gate to vin, damping resistor and capacitor to vin, gate to vout and to ground
+// gate to vin, damping resistor (its body capacitance at its middle) and capacitor to vin, gate to vout and to ground
 parameter real c_gv = 1e-12;
 parameter real r_d = 1e6;
 parameter real c_b = 0.1e-12;

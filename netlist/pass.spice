@@ -5,7 +5,7 @@ xmp vout gate vin vin sg13_hv_pmos w=80u l=1u ng=8
 
 * output capacitor, ten 82u x 82u units, 100.8 pF and 67,240 um2
 * Each unit is drawn as two 82u x 41u halves, because the kit allows at most 5,625 um2 of MIM in one device (MIM.g).
-* At a given phase margin the droop on a load step falls only with Cout, hence ten units.
+* At a given phase margin the load step's droop fell with Cout and with no other change tried, hence ten units.
 xco1_1 vout gnd cap_cmim w=82u l=41u
 xco1_2 vout gnd cap_cmim w=82u l=41u
 xco2_1 vout gnd cap_cmim w=82u l=41u
